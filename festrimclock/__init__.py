@@ -1,0 +1,1 @@
+"""Trimmed 1.000 MHz RC relaxation oscillator: measurement and trim."""
