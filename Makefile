@@ -1,0 +1,28 @@
+IVERILOG ?= iverilog
+VVP ?= vvp
+
+.PHONY: qualifier qualifier-test
+
+# WAKE-UP QUALIFIER
+qualifier: build/wakeup_qualifier.vvp build/qualifier_cosim.spice
+
+build/wakeup_qualifier.vvp: rtl/wakeup_qualifier.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s wakeup_qualifier -o $@ $<
+
+# ngspice lowers the case of sim_args, so a root with capitals cannot be
+# written into the copy. Signoff runs are not affected, since signoff links
+# the .vvp into its run folder.
+build/qualifier_cosim.spice: spice/qualifier_cosim.spice build/wakeup_qualifier.vvp
+	@case "$(CURDIR)" in *[A-Z]*) echo "$(CURDIR) has capitals, which ngspice would lower in sim_args" >&2; exit 1;; esac
+	sed '/^\.model/s|\$$ROOT|$(CURDIR)|g' $< > $@
+
+build/wakeup_qualifier_tb.vvp: rtl/wakeup_qualifier.sv rtl/wakeup_qualifier_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s wakeup_qualifier_tb -o $@ $^
+
+qualifier-test: build/wakeup_qualifier_tb.vvp
+	$(VVP) -n $< > build/wakeup_qualifier_tb.log
+	cat build/wakeup_qualifier_tb.log
+	grep -q '^failures = 0$$' build/wakeup_qualifier_tb.log
+	grep -q '^unknown_outputs = 0$$' build/wakeup_qualifier_tb.log

@@ -1,0 +1,52 @@
+festrimclock oscillator at the nominal codes
+.include $ROOT/spice/festrimclock_core.spice
+
+* SUPPLIES AND PINS
+vsupply vdd 0 {vdd}
+vreference vref_source 0 {vref}
+rreference vref_source vref 1k
+venable enable_source 0 pwl 0 0 10n 0 11n {vdd}
+renable enable_source enable 1k
+
+* CODES (frequency 51, tap 12)
+vhigh code_high 0 {vdd}
+rf0 code_high f0 1k
+rf1 code_high f1 1k
+rf2 0 f2 1k
+rf3 0 f3 1k
+rf4 code_high f4 1k
+rf5 code_high f5 1k
+rf6 0 f6 1k
+rt0 0 t0 1k
+rt1 0 t1 1k
+rt2 code_high t2 1k
+rt3 code_high t3 1k
+rt4 0 t4 1k
+
+* QUALIFIER STAND-IN (outputs held high, as after wake-up)
+rgate_open vdd_logic gate_open_logic 1k
+rclock_ready vdd_logic clock_ready_logic 1k
+
+xdut vdd 0 vref enable f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 clock_out clock_ready
++ clock_raw power_good gate_open_logic clock_ready_logic vdd_logic festrimclock_core
+cload clock_out 0 0.5p
+
+.control
+save v(clock_out) v(clock_raw) v(xdut.v1) v(xdut.r_top) v(xdut.ramp_a)
+tran 2n 8u
+let half = {vdd}/2
+meas tran rise1 when v(clock_out)=half rise=3
+meas tran rise2 when v(clock_out)=half rise=7
+meas tran fall1 when v(clock_out)=half fall=3
+meas tran fall2 when v(clock_out)=half fall=7
+let period = (rise2 - rise1)/4
+let freq_mhz = 1e-6/period
+let duty_pct = 100*(fall1 - rise1)/period
+if duty_pct < 0
+  let duty_pct = duty_pct + 100
+end
+echo "freq_mhz = $&freq_mhz"
+echo "duty_pct = $&duty_pct"
+meas tran v1 find v(xdut.v1) at=7u
+.endc
+.end

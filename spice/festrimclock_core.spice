@@ -1,0 +1,20 @@
+.subckt festrimclock_core vdd vss vref enable f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 clock_out clock_ready
++ clock_raw power_good gate_open_logic clock_ready_logic vdd_logic
+
+* REFERENCE AND LOOP
+xtap vref v1 vgate t0 t1 t2 t3 t4 core_on core_off vdd vss tap_string
+xbias ibias_ota ibias_comp_a ibias_comp_b core_on core_off vdd vss bias
+xota v1 r_top follower_gate ibias_ota core_on core_off vdd vss ota
+xresistor r_top vgate f0 f1 f2 f3 f4 f5 f6 vdd vss composite_resistor
+
+* RAMPS
+xramp follower_gate r_top ramp_a ramp_b clock_raw clock_raw_b core_on core_off vdd vss ramp
+xcapacitor ramp_a ramp_b vss ramp_capacitor
+xcompare_a ramp_a v1 set ibias_comp_a core_on core_off vdd vss comparator
+xcompare_b ramp_b v1 reset ibias_comp_b core_on core_off vdd vss comparator
+xlatch set reset core_off clock_raw clock_raw_b vdd vss sr_latch
+
+* OUTPUT AND SEQUENCING
+xdriver clock_raw gate_open clock_out vdd vss clock_driver
+xswitch enable gate_open_logic clock_ready_logic power_good core_on core_off gate_open clock_ready vdd_logic vdd vss power_switch
+.ends
