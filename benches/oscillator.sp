@@ -30,23 +30,23 @@ rclock_ready vdd_logic clock_ready_logic 1k
 xdut vdd 0 vref enable f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 clock_out clock_ready
 + clock_raw power_good gate_open_logic clock_ready_logic vdd_logic festrimclock_core
 cload clock_out 0 0.5p
+.csparam half={vdd/2}
 
 .control
-save v(clock_out) v(clock_raw) v(xdut.v1) v(xdut.r_top) v(xdut.ramp_a)
+save v(clock_out)
 tran 2n 8u
-let half = {vdd}/2
-meas tran rise1 when v(clock_out)=half rise=3
-meas tran rise2 when v(clock_out)=half rise=7
-meas tran fall1 when v(clock_out)=half fall=3
-meas tran fall2 when v(clock_out)=half fall=7
-let period = (rise2 - rise1)/4
-let freq_mhz = 1e-6/period
-let duty_pct = 100*(fall1 - rise1)/period
-if duty_pct < 0
-  let duty_pct = duty_pct + 100
+$ four whole periods from the third rising edge on, once start-up is over
+meas tran rise_first when v(clock_out)=$&half rise=3
+meas tran rise_last when v(clock_out)=$&half rise=7
+meas tran fall_after when v(clock_out)=$&half td=$&rise_first fall=1
+if rise_last > rise_first
+  let period = (rise_last - rise_first)/4
+  let freq_mhz = 1e-6/period
+  let duty_pct = 100*(fall_after - rise_first)/period
+  echo "freq_mhz = $&freq_mhz"
+  echo "duty_pct = $&duty_pct"
+else
+  echo "error: fewer than seven rising edges on clock_out"
 end
-echo "freq_mhz = $&freq_mhz"
-echo "duty_pct = $&duty_pct"
-meas tran v1 find v(xdut.v1) at=7u
 .endc
 .end
