@@ -31,7 +31,7 @@ def netlist():
         ".subckt tap_string vref v1 vgate t0 t1 t2 t3 t4 core_on core_off vdd vss",
         "",
         "* STRING SWITCHES",
-        mos("top", "vref", "core_off", "string_top", "vdd", "pfet_01v8", 20, 0.5, "about 700 Ohm, 0.2% of the string"),
+        mos("top", "vref", "core_off", "string_top", "vdd", "pfet_01v8_lvt", 20, 0.5, "lvt, since 1.2 V of Vsg and a raised body barely turn a regular device on at slow"),
         mos("bottom", "tap0", "core_on", "vss", "vss", "nfet_01v8", 10, 0.5, "about 150 Ohm, 0.05% of the string"),
         "",
         f"* STRING ({UNITS} units of {UNIT_OHMS:.0f} Ohm)",

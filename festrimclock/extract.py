@@ -28,8 +28,12 @@ def crossings(time, values, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def period_and_duty(time, values, level, start=0.0, minimum_periods=2):
-    """Mean period and high-time fraction (percent) over whole cycles after start."""
+def period_and_duty(time, values, level, start=0.0, minimum_periods=2, spread=0.05):
+    """Mean period and high-time fraction (percent) over whole cycles after start.
+
+    Every cycle must lie within spread of the median period, so that a runt or
+    a missed edge fails instead of averaging out.
+    """
     rises = crossings(time, values, level, rising=True)
     falls = crossings(time, values, level, rising=False)
     rises = rises[rises >= start]
@@ -37,6 +41,9 @@ def period_and_duty(time, values, level, start=0.0, minimum_periods=2):
     if rises.size < minimum_periods + 1:
         raise ExtractionError(f"{rises.size} rising edges after {start:g} s, need {minimum_periods + 1}")
     periods = np.diff(rises)
+    median = float(np.median(periods))
+    if np.any(np.abs(periods / median - 1.0) > spread):
+        raise ExtractionError(f"cycles from {periods.min():g} s to {periods.max():g} s are not one settled period")
     highs = []
     for first, second in zip(rises[:-1], rises[1:]):
         inside = falls[(falls > first) & (falls < second)]

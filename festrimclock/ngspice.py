@@ -61,7 +61,12 @@ def read_wrdata(path, names):
     path = Path(path)
     if not path.exists():
         raise SimulationError(f"missing waveform file {path}")
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as exc:
+        raise SimulationError(f"{path}: unreadable waveform ({exc})") from exc
+    if data.shape[0] < 2:
+        raise SimulationError(f"{path}: {data.shape[0]} rows, expected a waveform")
     if data.shape[1] != 2 * len(names):
         raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * len(names)}")
     columns = {"time": data[:, 0]}
