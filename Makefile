@@ -1,7 +1,41 @@
 IVERILOG ?= iverilog
 VVP ?= vvp
+PYTHON ?= python3
+SIGNOFF ?= signoff
 
-.PHONY: qualifier qualifier-test
+GENERATED = cells/composite_resistor.spice cells/tap_string.spice
+
+.PHONY: all setup cells check-generated trim test qualifier qualifier-test signoff
+
+all: cells qualifier
+
+# SET-UP
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# GENERATED NETLISTS
+cells: $(GENERATED)
+
+cells/%.spice: cells/%.py
+	$(PYTHON) $<
+
+check-generated:
+	for script in $(GENERATED:.spice=.py); do $(PYTHON) $$script; done
+	git diff --exit-code -- $(GENERATED)
+
+# MAIN JOB AND TESTS
+trim: setup cells qualifier
+	$(SIGNOFF) sim signoff/festrimclock.toml trim --corner tt
+
+test: setup cells qualifier-test
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup cells qualifier
+	$(SIGNOFF) run signoff/festrimclock.toml
 
 # WAKE-UP QUALIFIER
 qualifier: build/wakeup_qualifier.vvp build/qualifier_cosim.spice
