@@ -262,6 +262,17 @@ def fall_log(run, found):
     return lines
 
 
+def summary(ready_delays, period_errors, runts):
+    """The bench's figures: the slowest wake-up and the first period furthest from the settled one."""
+    if not ready_delays or len(ready_delays) != len(period_errors):
+        raise BenchError("no complete wake-up to judge")
+    return [
+        f"ready_us = {max(ready_delays) * 1e6:.4f}",
+        f"runt_pulses = {runts}",
+        f"first_period_error_pct = {max(period_errors, key=abs):.4f}",
+    ]
+
+
 # SIMULATION
 
 
@@ -445,9 +456,8 @@ def main():
         print(f"{run.name}: {output_count} output runts ({run_edges.glitches} glitches), {clock_count} clock_raw runts while counting")
         runts += output_count + clock_count
 
-    print(f"ready_us = {max(ready_delays) * 1e6:.4f}")
-    print(f"runt_pulses = {runts}")
-    print(f"first_period_error_pct = {max(period_errors, key=abs):.4f}")
+    for line in summary(ready_delays, period_errors, runts):
+        print(line)
 
 
 if __name__ == "__main__":
