@@ -151,7 +151,7 @@ def bench_circuit(point):
         "cload clock_out 0 0.5p",
         ".control",
         "save v(clock_out)",
-        "tran 2n 7u",
+        "tran 2n 8u",
         "wrdata clock_out.txt v(clock_out)",
         ".endc",
         ".end",

@@ -58,8 +58,27 @@ and 125 C, W 16, L 1 gave 37 fC apart, and W 32, L 0.5 gave 26 fC, about 3%
 of the period. The comparator bench at tt with W 32, L 0.5 then gave a
 systematic offset of 6.4 mV and a delay of 27 ns, and 2 of 30 mismatch
 samples did not trip in the slow-ramp window, because the gain stage trips
-about 0.3 V above its clamp and no longer sits at the mirror's level. The
-mirror was left as it was. The fix needs the gain stage moved with the
-mirror (an lvt diode reference for the clamp and the gain device), and it
-goes with the delay work above. drift stays pending with -12.0% (trim
-bench, tt, schematic).
+about 0.3 V above its clamp and no longer sits at the mirror's level.
+
+A second try kept the W 32, L 0.5 lvt mirror and sized the gain device to half its W/L (lvt, W 16, L 0.5), so that the gain stage
+trips with 2 uA at the mirror's level: the systematic offset fell to
+0.45 mV at tt, but the delay rose to 24.5 ns and the offset sigma to
+4.8 mV (30 samples), since the short mirror's larger transconductance
+refers its mismatch to the input. The mirror was left as it was. The fix
+goes with the delay work above. drift stays pending with the figures of
+the trim bench in ``signoff run`` (schematic): -12.3% at tt, -12.9% at ss
+and +11.4% at ff.
+
+Offset at the fast corner
+-------------------------
+
+At ff the comparator bench gives no figure. In its delay run the latch
+input rises 7 ns before ramp A crosses V1 at 1 V/us, so the comparator
+trips at least 7 mV below V1, and the slow-ramp run, which starts 15 mV
+below V1, finds the output already high. The likely cause is the same
+mismatch of levels: the gain stage trips well below the mirror level,
+where the mirror output device is near triode and sinks less than the
+mirror current, and at ff that moves the trip further from balance. A
+systematic offset only shifts the frequency, which the trim takes out, but
+comparator_delay and the offset at ff stay pending until the gain stage is
+matched to the mirror.
