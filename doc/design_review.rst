@@ -105,8 +105,9 @@ Second review
      - serious
      - The case does not hold at the chosen point, whose device sits at about
        80 mV of Vds, well inside triode. The whole circuit at tt runs at
-       1.138 MHz at code 32 and 0.877 MHz at code 96 (trim bench step 1,
-       schematic), which extends to about 25.8% over the 128 codes. The margin
+       1.146 MHz at code 32 and 0.883 MHz at code 96 (trim bench step 1 in
+       ``signoff run``, schematic). With the period linear in the code that
+       extends to about 25.8% over the 128 codes. The margin
        is thin, so the model must take triode resistance against the frequency
        code too and check both end codes on transistors.
      - composite resistor sweep; model rows (open, model not built)
@@ -124,7 +125,7 @@ Second review
        flip-flops can power up with clock_ready set.
      - serious
      - An always-on supply detector in the power switch holds the clear and
-       the output clamps (power_good) until about 100 ns after the switched
+       the output clamps (power_good) until about 330 ns after the switched
        supply passes 0.7 V.
      - supply and wakeup benches; a gate-level wake-up from a collapsed
        supply is not built (open)

@@ -70,7 +70,36 @@ Ports
 Results
 -------
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/festrimclock.toml`
+on the schematic of every block, with junction areas and estimated wire
+loads; no block is drawn or extracted yet. The bench that made each figure
+is named in the last column. Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V,
+-40 C) and fast (ff, 1.98 V, 125 C).
+
+| row | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| trimmed frequency error | ±0.5% | +0.076% | +0.196% | +0.008% | trim |
+| codes (frequency, tap) | | 89, 31 | 51, 31 | 108, 0 | trim |
+| drift over temperature and supply | ±2% | -12.29% | -12.92% | +11.41% | trim |
+| untrimmed frequency sigma | 1.2% | 1.11% (30 samples) | | | oscillator |
+| frequency at the nominal codes (51, 12) | | 1.0513 MHz | 0.9462 MHz | 1.2354 MHz | oscillator |
+| comparator delay at 1 V/us | 10 ns | 19.6 ns | 21.9 ns | no figure | comparator |
+| comparator offset sigma | 2 mV | 1.98 mV (30 samples) | | | comparator |
+| OTA loop phase margin | 60 deg | 69.2 deg | 74.6 deg | 63.8 deg | ota |
+| bias start-up | 1 us | 0.688 us | 0.601 us | 0.328 us | bias |
+| enable to clock_ready | 5 us | 3.34 us | 3.84 us | 2.76 us | wakeup |
+| runt pulses | 0 | 0 | 0 | 0 | wakeup |
+| first period after ready | ±1% | -0.147% | -0.012% | -0.135% | wakeup |
+| active current | 100 uA | 58.4 uA | | | supply |
+| power-down current (fast, 125 C) | 1000 nA | | | 8747 nA | supply |
+| duty cycle (stretch) | 50 ±2% | 49.88% | 50.11% | 49.91% | oscillator |
+
+The drift, the comparator delay and the power-down current miss their
+limits, and the comparator gives no figure at the fast corner, where it
+trips before the crossing. `signoff/pending` lists these with their
+reasons, together with the rows whose benches are not built yet (the
+real-number model, the logic bench, the flow, the jitter estimate). The
+design notes in `doc/notes/` give the causes.
 
 Tools
 -----
@@ -89,4 +118,6 @@ make test     # builds the qualifier, runs its testbench and the Python tests
 ```
 
 The whole sign-off is `make signoff` (or `signoff run signoff/festrimclock.toml`),
-which `.ci/run` calls after the tests. SIGNOFF_TIME
+which `.ci/run` calls after the tests. On this machine (8 cores) the whole
+`signoff run` took 5 min 34 s and ended `SIGNOFF OPEN`: every failure is on
+the pending list, and nothing is signed off.
