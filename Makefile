@@ -2,8 +2,13 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 PYTHON ?= python3
 SIGNOFF ?= signoff
+XSCHEM ?= xschem
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-GENERATED = cells/composite_resistor.spice cells/tap_string.spice
+LEAVES = tap_string bias ota composite_resistor ramp ramp_capacitor comparator sr_latch clock_driver power_switch
+GENERATED = cells/composite_resistor.sch cells/tap_string.sch
+NETLISTS = $(LEAVES:%=build/cells/%.spice)
 
 .PHONY: all setup cells check-generated trim test qualifier qualifier-test signoff
 
@@ -17,14 +22,20 @@ build/setup.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# GENERATED NETLISTS
-cells: $(GENERATED)
+# LEAF NETLISTS
+# Two schematics are typed out by scripts; xschem makes every netlist.
+cells: $(NETLISTS)
 
-cells/%.spice: cells/%.py
+cells/%.sch: cells/%.py cells/sheet.py
 	$(PYTHON) $<
 
+build/cells/%.spice: cells/%.sch
+	@mkdir -p $(@D)
+	$(XSCHEM) -q -x -n -s -o $(@D) --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1" $< > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "$@ holds no .subckt $*" >&2; cat $(@D)/$*.log; exit 1; }
+
 check-generated:
-	for script in $(GENERATED:.spice=.py); do $(PYTHON) $$script; done
+	for script in $(GENERATED:.sch=.py); do $(PYTHON) $$script; done
 	git diff --exit-code -- $(GENERATED)
 
 # MAIN JOB AND TESTS

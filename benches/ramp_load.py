@@ -23,8 +23,8 @@ def current_deck(header, code):
     pins = " ".join(f"code{bit}" for bit in range(7))
     return f"""ramp current
 {header}
-.include {ROOT}/cells/composite_resistor.spice
-.include {ROOT}/cells/ramp.spice
+.include {ROOT}/build/cells/composite_resistor.spice
+.include {ROOT}/build/cells/ramp.spice
 vgate gate 0 {V_GATE}
 vsupply vdd 0 1.8
 {code_sources(code)}
@@ -48,8 +48,8 @@ print resistance_kohm copy_ua
 def capacitance_deck(header, level):
     return f"""comparator input capacitance
 {header}
-.include {ROOT}/cells/comparator.spice
-.include {ROOT}/cells/bias.spice
+.include {ROOT}/build/cells/comparator.spice
+.include {ROOT}/build/cells/bias.spice
 vsupply vdd 0 1.8
 von on 0 1.8
 voff off 0 0

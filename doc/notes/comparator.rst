@@ -3,7 +3,7 @@ Comparator: delay and ramp loading
 
 The comparator is a pfet_01v8_lvt pair (W 30, L 3.3) on an 8 uA tail, an
 NMOS mirror (W 4, L 4), a clamped first node, an lvt NMOS gain stage and an
-inverter (``cells/comparator.spice``). Two faults of this first cut stay
+inverter (``cells/comparator.sch``). Two faults of this first cut stay
 open.
 
 Delay

@@ -1,7 +1,7 @@
 OTA gain at the fast corner
 ===========================
 
-The OTA holds the top of the composite resistor at V1 (``cells/ota.spice``).
+The OTA holds the top of the composite resistor at V1 (``cells/ota.sch``).
 ``signoff sim signoff/festrimclock.toml ota`` (schematic) gives a loop phase
 margin of 69.2 degrees at tt (84.5 dB of loop gain, 1.81 MHz crossing), 74.6
 at ss and 63.8 at ff, all above the limit.

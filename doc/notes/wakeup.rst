@@ -10,7 +10,7 @@ the first wake-up runs the qualifier came out of clear at once and counted
 those glitches as clock cycles, so clock_ready could rise one cycle early.
 
 power_good now rises about 330 ns after the supply detector sees the
-qualifier supply (``cells/power_switch.spice``: 200 kOhm into about 3 pF of
+qualifier supply (``cells/power_switch.sch``: 200 kOhm into about 3 pF of
 gate), which is past the start-up glitches and still before the first
 regular clock_raw edge at the fast corner (about 0.5 us after enable). The
 qualifier is held in clear until then. The wakeup bench counts short

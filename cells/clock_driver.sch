@@ -1,0 +1,77 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -440 -300 0 0 {name=p1 lab=clock_raw}
+C {ipin.sym} -440 -260 0 0 {name=p2 lab=gate_open}
+C {opin.sym} -440 -220 0 0 {name=p3 lab=clock_out}
+C {iopin.sym} -440 -180 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -440 -140 0 0 {name=p5 lab=vss}
+T {GATE (NAND2)} 0 -130 0 0 0.4 0.4 {}
+T {TAPERED DRIVER (fan-out about 4 per stage into 0.5 pF)} 0 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 20 0 0 {name=nand_n1 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -10 0 1 {name=l1 sig_type=std_logic lab=gated_b}
+C {lab_pin.sym} -20 20 0 0 {name=l2 sig_type=std_logic lab=clock_raw}
+C {lab_pin.sym} 20 50 0 1 {name=l3 sig_type=std_logic lab=nand_stack}
+C {lab_pin.sym} 20 20 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 440 20 0 0 {name=nand_n2 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 -10 0 1 {name=l5 sig_type=std_logic lab=nand_stack}
+C {lab_pin.sym} 420 20 0 0 {name=l6 sig_type=std_logic lab=gate_open}
+C {lab_pin.sym} 460 50 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 460 20 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 880 20 0 0 {name=nand_p1 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 50 0 1 {name=l9 sig_type=std_logic lab=gated_b}
+C {lab_pin.sym} 860 20 0 0 {name=l10 sig_type=std_logic lab=clock_raw}
+C {lab_pin.sym} 900 -10 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 20 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 20 0 0 {name=nand_p2 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1340 50 0 1 {name=l13 sig_type=std_logic lab=gated_b}
+C {lab_pin.sym} 1300 20 0 0 {name=l14 sig_type=std_logic lab=gate_open}
+C {lab_pin.sym} 1340 -10 0 1 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1340 20 0 1 {name=l16 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 20 0 0 {name=stage1_n W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 -10 0 1 {name=l17 sig_type=std_logic lab=gated}
+C {lab_pin.sym} 1740 20 0 0 {name=l18 sig_type=std_logic lab=gated_b}
+C {lab_pin.sym} 1780 50 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1780 20 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 20 0 0 {name=stage1_p W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 50 0 1 {name=l21 sig_type=std_logic lab=gated}
+C {lab_pin.sym} 2180 20 0 0 {name=l22 sig_type=std_logic lab=gated_b}
+C {lab_pin.sym} 2220 -10 0 1 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2220 20 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 20 0 0 {name=stage2_n W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2660 -10 0 1 {name=l25 sig_type=std_logic lab=driven_b}
+C {lab_pin.sym} 2620 20 0 0 {name=l26 sig_type=std_logic lab=gated}
+C {lab_pin.sym} 2660 50 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2660 20 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3080 20 0 0 {name=stage2_p W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3100 50 0 1 {name=l29 sig_type=std_logic lab=driven_b}
+C {lab_pin.sym} 3060 20 0 0 {name=l30 sig_type=std_logic lab=gated}
+C {lab_pin.sym} 3100 -10 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3100 20 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=stage3_n W=16 L=0.15 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 290 0 1 {name=l33 sig_type=std_logic lab=clock_out}
+C {lab_pin.sym} -20 320 0 0 {name=l34 sig_type=std_logic lab=driven_b}
+C {lab_pin.sym} 20 350 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 320 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {under 1 ns edges into 0.5 pF} -20 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 320 0 0 {name=stage3_p W=32 L=0.15 nf=1 mult=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 350 0 1 {name=l37 sig_type=std_logic lab=clock_out}
+C {lab_pin.sym} 420 320 0 0 {name=l38 sig_type=std_logic lab=driven_b}
+C {lab_pin.sym} 460 290 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 320 0 1 {name=l40 sig_type=std_logic lab=vdd}
+T {WIRE LOAD ESTIMATE} 0 490 0 0 0.4 0.4 {}
+C {capa.sym} 0 620 0 0 {name=cw_gated_b m=1 value=2f}
+C {lab_pin.sym} 0 590 0 1 {name=l41 sig_type=std_logic lab=gated_b}
+C {lab_pin.sym} 0 650 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {capa.sym} 440 620 0 0 {name=cw_gated m=1 value=3f}
+C {lab_pin.sym} 440 590 0 1 {name=l43 sig_type=std_logic lab=gated}
+C {lab_pin.sym} 440 650 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {capa.sym} 880 620 0 0 {name=cw_driven_b m=1 value=5f}
+C {lab_pin.sym} 880 590 0 1 {name=l45 sig_type=std_logic lab=driven_b}
+C {lab_pin.sym} 880 650 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {capa.sym} 1320 620 0 0 {name=cw_clock_out m=1 value=20f}
+C {lab_pin.sym} 1320 590 0 1 {name=l47 sig_type=std_logic lab=clock_out}
+C {lab_pin.sym} 1320 650 0 1 {name=l48 sig_type=std_logic lab=vss}

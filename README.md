@@ -10,7 +10,12 @@ nfet_01v8 in series with it. A wake-up qualifier holds the output low until the
 oscillator has settled, then ungates it on a clean edge.
 
 This is a first cut. Every block is a schematic at transistor level, and no
-block is drawn yet. Rows not yet met, and parts not yet built, are listed in
+block is drawn yet. The leaf cells are xschem schematics. Eight of them were
+first written as SPICE netlists and converted once by
+`tools/spice_to_xschem.py`; the schematics are the source now. The netlists
+that xschem makes from all ten were compared device by device (ports, nodes,
+W, L, junction areas and perimeters, wire loads) with the SPICE netlists they
+replaced, and match. Rows not yet met, and parts not yet built, are listed in
 `signoff/pending`.
 
 Block diagram
@@ -44,7 +49,9 @@ Block diagram
 
 | file | contents |
 |---|---|
-| `cells/*.spice` | leaf blocks; `composite_resistor` and `tap_string` are typed out by the script beside them |
+| `cells/*.sch` | leaf blocks as xschem schematics; `composite_resistor` and `tap_string` are typed out by the script beside them, through `cells/sheet.py` |
+| `build/cells/*.spice` | leaf netlists, made by xschem from the schematics (`make cells`) |
+| `tools/spice_to_xschem.py` | the converter that turned the first SPICE leaves into schematics |
 | `spice/festrimclock_core.spice` | the analog core with the qualifier's ports brought out |
 | `spice/festrimclock.spice` | the macro: core and qualifier |
 | `spice/qualifier_cosim.spice` | the qualifier in ngspice through d_cosim and Icarus |
@@ -105,8 +112,8 @@ Tools
 -----
 
 The project needs `signoff`, the sign-off command installed on the machine,
-with ngspice 45, Icarus Verilog 13, the SKY130 kit under `$PDK_ROOT`, GNU make
-and Python 3 with NumPy and pytest. `signoff` judges every row of the
+with ngspice 45, Icarus Verilog 13, xschem 3.4, the SKY130 kit under
+`$PDK_ROOT`, GNU make and Python 3 with NumPy and pytest. `signoff` judges every row of the
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failure is on the pending list.
 
@@ -119,5 +126,5 @@ make test     # builds the qualifier, runs its testbench and the Python tests
 
 The whole sign-off is `make signoff` (or `signoff run signoff/festrimclock.toml`),
 which `.ci/run` calls after the tests. On this machine (8 cores) the whole
-`signoff run` took 5 min 34 s and ended `SIGNOFF OPEN`: every failure is on
+`signoff run` took 5 min 30 s and ended `SIGNOFF OPEN`: every failure is on
 the pending list, and nothing is signed off.
