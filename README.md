@@ -124,6 +124,10 @@ make trim     # trims the whole circuit at the typical corner and prints codes a
 make test     # builds the qualifier, runs its testbench and the Python tests
 ```
 
+An 8 us whole-circuit transient at tt takes about 9 s on one thread (see
+`doc/notes/timestep.rst`), so the trim bench, about 25 such runs on two
+workers, fits in CI.
+
 The whole sign-off is `make signoff` (or `signoff run signoff/festrimclock.toml`),
 which `.ci/run` calls after the tests. On this machine (8 cores) the whole
 `signoff run` took 5 min 30 s and ended `SIGNOFF OPEN`: every failure is on
