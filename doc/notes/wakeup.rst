@@ -37,8 +37,8 @@ The wakeup bench (``festrimclock/wakeup.py``) runs one long first wake-up
 and then branches from it. Every branch repeats the first run's deck up to
 its own enable fall, which is placed from the first run's clock_raw edges:
 a fall in a high phase, a fall in a low phase, two 100 ns lows with
-clock_ready high (one in each phase) followed by a final fall, a fall with
-the count at two and a re-enable from there, and six falls from 3 ns
+clock_ready high (one in each phase) followed by a final fall, a fall
+mid-count with a re-enable 700 ns later, and six falls from 3 ns
 before to 2 ns after one clock_raw rise, simulated with 0.1 ns steps around
 that edge. The cases are split into separate transients because of the
 start-up race above: a second wake-up inside the same transient can be half
