@@ -106,10 +106,11 @@ Second review
      - The case does not hold at the chosen point, whose device sits at about
        80 mV of Vds, well inside triode. The whole circuit at tt runs at
        1.146 MHz at code 32 and 0.883 MHz at code 96 (trim bench step 1 in
-       ``signoff run``, schematic). With the period linear in the code that
-       extends to about 25.8% over the 128 codes. The margin
-       is thin, so the model must take triode resistance against the frequency
-       code too and check both end codes on transistors.
+       ``signoff run``, schematic). The oscillator bench's deck at tt with
+       tap 31 and the frequency code changed gives 1.595 MHz at code 0 and
+       0.864 MHz at code 127 (schematic), a range of 29.7%. The model must
+       still take triode resistance against the frequency code too and
+       check both end codes on transistors.
      - composite resistor sweep; model rows (open, model not built)
    * - S2
      - With core_enable = enable or clock_out, enable falling inside the
