@@ -122,3 +122,10 @@ C {lab_pin.sym} 880 1230 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {capa.sym} 1320 1200 0 0 {name=cw_kick m=1 value=1f}
 C {lab_pin.sym} 1320 1170 0 1 {name=l74 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 1320 1230 0 1 {name=l75 sig_type=std_logic lab=vss}
+T {unit of K = 4} 860 50 0 0 0.2 0.2 {}
+T {unit of K = 4} 1300 50 0 0 0.2 0.2 {}
+T {unit of K = 4} 1740 50 0 0 0.2 0.2 {}
+T {equal to xpmos_ref, K is set on the NMOS side} 3060 50 0 0 0.2 0.2 {}
+T {holds the NMOS gates at ground while off} -20 950 0 0 0.2 0.2 {}
+T {pulls the PMOS gates to vdd while off} 420 950 0 0 0.2 0.2 {}
+T {keeps the start-up device off while off} 860 950 0 0 0.2 0.2 {}

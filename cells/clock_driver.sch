@@ -75,3 +75,12 @@ C {lab_pin.sym} 880 650 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {capa.sym} 1320 620 0 0 {name=cw_clock_out m=1 value=20f}
 C {lab_pin.sym} 1320 590 0 1 {name=l47 sig_type=std_logic lab=clock_out}
 C {lab_pin.sym} 1320 650 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {1 um, the gate load is about 10 fF} -20 70 0 0 0.2 0.2 {}
+T {same as xnand_n1} 420 70 0 0 0.2 0.2 {}
+T {parallel pull-ups at 1 um} 860 70 0 0 0.2 0.2 {}
+T {same as xnand_p1} 1300 70 0 0 0.2 0.2 {}
+T {first stage of the taper} 1740 70 0 0 0.2 0.2 {}
+T {twice the NMOS for equal edges} 2180 70 0 0 0.2 0.2 {}
+T {four times stage 1} 2620 70 0 0 0.2 0.2 {}
+T {twice the NMOS for equal edges} 3060 70 0 0 0.2 0.2 {}
+T {twice the NMOS for equal edges} 420 370 0 0 0.2 0.2 {}

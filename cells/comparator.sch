@@ -186,3 +186,20 @@ C {lab_pin.sym} 1760 2470 0 1 {name=l118 sig_type=std_logic lab=vss}
 C {capa.sym} 2200 2440 0 0 {name=cw_out m=1 value=3f}
 C {lab_pin.sym} 2200 2410 0 1 {name=l119 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2200 2470 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {pulls the mirror gate to vdd while off} 420 50 0 0 0.2 0.2 {}
+T {1 uA unit of the tail} 420 350 0 0 0.2 0.2 {}
+T {1 uA unit of the tail} 860 350 0 0 0.2 0.2 {}
+T {1 uA unit of the tail} 1300 350 0 0 0.2 0.2 {}
+T {1 uA unit of the tail} 1740 350 0 0 0.2 0.2 {}
+T {1 uA unit of the tail} 2180 350 0 0 0.2 0.2 {}
+T {1 uA unit of the tail} 2620 350 0 0 0.2 0.2 {}
+T {1 uA unit of the tail} 3060 350 0 0 0.2 0.2 {}
+T {matched to xinp} 420 690 0 0 0.2 0.2 {}
+T {matched to xmirror_diode} 420 990 0 0 0.2 0.2 {}
+T {1 uA into the clamp reference} -20 1290 0 0 0.2 0.2 {}
+T {second 1 uA unit of the pull-up} 860 1590 0 0 0.2 0.2 {}
+T {minimum length, drives the latch input} -20 1890 0 0 0.2 0.2 {}
+T {twice the NMOS for equal edges} 420 1890 0 0 0.2 0.2 {}
+T {holds the node at ground while off} -20 2190 0 0 0.2 0.2 {}
+T {holds the node at ground while off} 420 2190 0 0 0.2 0.2 {}
+T {holds the node at ground while off} 860 2190 0 0 0.2 0.2 {}

@@ -3,9 +3,7 @@
 from pathlib import Path
 
 import sheet
-
-SHEET = 325.0                   # res_high_po body, Ohm per square
-HEAD = 345.8 / (1.0 + 0.156)    # one head element at w = 1 um
+from sheet import HEAD, SHEET, mos
 
 UNIT_OHMS = 9228.0              # 8 steps of 1153.5 Ohm, so the code step less the switch share is 0.00453 of 250 kOhm
 UNIT_LENGTH = round((UNIT_OHMS - HEAD) / SHEET, 2)
@@ -20,14 +18,6 @@ TRIODE_LENGTH = 2.0
 
 # Bits 0 to 2 are units in parallel, bit 3 is one unit, bits 4 to 6 are units in series.
 BITS = [("parallel", 8), ("parallel", 4), ("parallel", 2), ("series", 1), ("series", 2), ("series", 4), ("series", 8)]
-
-
-def mos(name, drain, gate, source, body, model, width, length, reason=None):
-    area = 0.29 * width
-    perimeter = 2 * (width + 0.29)
-    line = (f"x{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} w={width:g} l={length:g} "
-            f"ad={area:.3f} as={area:.3f} pd={perimeter:.2f} ps={perimeter:.2f}")
-    return line + (f"   $ {reason}" if reason else "")
 
 
 def unit(name, top, bottom):

@@ -156,3 +156,20 @@ C {lab_pin.sym} 880 2430 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {capa.sym} 1320 2400 0 0 {name=cw_zero m=1 value=2f}
 C {lab_pin.sym} 1320 2370 0 1 {name=l100 sig_type=std_logic lab=zero}
 C {lab_pin.sym} 1320 2430 0 1 {name=l101 sig_type=std_logic lab=vss}
+T {pulls the mirror gate to vdd while off} 420 50 0 0 0.2 0.2 {}
+T {1 uA unit, 3 uA of tail} -20 350 0 0 0.2 0.2 {}
+T {1 uA unit, 3 uA of tail} 420 350 0 0 0.2 0.2 {}
+T {1 uA unit, 3 uA of tail} 860 350 0 0 0.2 0.2 {}
+T {matched to xmirror_diode} 420 950 0 0 0.2 0.2 {}
+T {mirror unit of the second stage} 420 1250 0 0 0.2 0.2 {}
+T {mirror unit of the second stage} 860 1250 0 0 0.2 0.2 {}
+T {mirror unit of the second stage} 1300 1250 0 0 0.2 0.2 {}
+T {1 uA unit, 6 uA in the second stage} 1740 1250 0 0 0.2 0.2 {}
+T {1 uA unit, 6 uA in the second stage} 2180 1250 0 0 0.2 0.2 {}
+T {1 uA unit, 6 uA in the second stage} 2620 1250 0 0 0.2 0.2 {}
+T {1 uA unit, 6 uA in the second stage} 3060 1250 0 0 0.2 0.2 {}
+T {1 uA unit, 6 uA in the second stage} -20 1550 0 0 0.2 0.2 {}
+T {1 uA unit, 6 uA in the second stage} 420 1550 0 0 0.2 0.2 {}
+T {holds the node at ground while off} -20 2150 0 0 0.2 0.2 {}
+T {holds the node at ground while off} 420 2150 0 0 0.2 0.2 {}
+T {holds the output at ground while off} 860 2150 0 0 0.2 0.2 {}

@@ -59,3 +59,16 @@ C {lab_pin.sym} 0 670 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {capa.sym} 440 640 0 0 {name=cw_ramp_b m=1 value=20f}
 C {lab_pin.sym} 440 610 0 1 {name=l31 sig_type=std_logic lab=ramp_b}
 C {lab_pin.sym} 440 670 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {one of seven units} 420 90 0 0 0.2 0.2 {}
+T {one of seven units} 860 90 0 0 0.2 0.2 {}
+T {one of seven units} 1300 90 0 0 0.2 0.2 {}
+T {one of seven units} 1740 90 0 0 0.2 0.2 {}
+T {one of seven units} 2180 90 0 0 0.2 0.2 {}
+T {one of seven units} 2620 90 0 0 0.2 0.2 {}
+T {same units as ramp A} 3060 90 0 0 0.2 0.2 {}
+T {one of seven units} -20 390 0 0 0.2 0.2 {}
+T {one of seven units} 420 390 0 0 0.2 0.2 {}
+T {one of seven units} 860 390 0 0 0.2 0.2 {}
+T {one of seven units} 1300 390 0 0 0.2 0.2 {}
+T {one of seven units} 1740 390 0 0 0.2 0.2 {}
+T {one of seven units} 2180 390 0 0 0.2 0.2 {}

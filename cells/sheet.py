@@ -5,6 +5,9 @@ from dataclasses import dataclass, field
 
 VERSION = "v {xschem version=3.4.5 file_version=1.2}"
 
+SHEET = 325.0                   # res_high_po body, Ohm per square
+HEAD = 345.8 / (1.0 + 0.156)    # one head element at w = 1 um
+
 # Pin points of the kit's symbols, in the order of the device's SPICE nodes.
 FET_N = ((20, -30), (-20, 0), (20, 30), (20, 0))  # d g s b
 FET_P = ((20, 30), (-20, 0), (20, -30), (20, 0))
@@ -53,6 +56,17 @@ class Cell:
     ports: list
     sections: list
     header: list = field(default_factory=list)
+
+
+# NETLIST LINES
+
+
+def mos(name, drain, gate, source, body, model, width, length, reason=None):
+    area = 0.29 * width
+    perimeter = 2 * (width + 0.29)
+    line = (f"x{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} w={width:g} l={length:g} "
+            f"ad={area:.3f} as={area:.3f} pd={perimeter:.2f} ps={perimeter:.2f}")
+    return line + (f"   $ {reason}" if reason else "")
 
 
 # PARSER

@@ -71,3 +71,12 @@ C {lab_pin.sym} 0 670 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {capa.sym} 440 640 0 0 {name=cw_qb m=1 value=5f}
 C {lab_pin.sym} 440 610 0 1 {name=l43 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 440 670 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {NOR3 pull-down at 1 um} -20 90 0 0 0.2 0.2 {}
+T {NOR3 pull-down at 1 um} 420 90 0 0 0.2 0.2 {}
+T {NOR3 pull-down at 1 um} 860 90 0 0 0.2 0.2 {}
+T {same as xq_p1} 1740 90 0 0 0.2 0.2 {}
+T {same as xq_p1} 2180 90 0 0 0.2 0.2 {}
+T {NOR2 pull-down at 1 um} 2620 90 0 0 0.2 0.2 {}
+T {NOR2 pull-down at 1 um} 3060 90 0 0 0.2 0.2 {}
+T {two in series, so twice as wide} -20 390 0 0 0.2 0.2 {}
+T {same as xqb_p1} 420 390 0 0 0.2 0.2 {}

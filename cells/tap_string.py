@@ -3,9 +3,7 @@
 from pathlib import Path
 
 import sheet
-
-SHEET = 325.0                   # res_high_po body, Ohm per square
-HEAD = 345.8 / (1.0 + 0.156)    # one head element at w = 1 um
+from sheet import HEAD, SHEET, mos
 
 UNITS = 144                     # 1.2 V / 144 = 8.33 mV a unit, and V1 = 0.5 V falls on unit 60
 UNIT_OHMS = 300e3 / UNITS       # 300 kOhm, 4 uA from vref
@@ -17,14 +15,6 @@ TAPS = 32
 
 def tap(index):
     return "v1" if index == V1_UNIT else f"tap{index}"
-
-
-def mos(name, drain, gate, source, body, model, width, length, reason=None):
-    area = 0.29 * width
-    perimeter = 2 * (width + 0.29)
-    line = (f"x{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} w={width:g} l={length:g} "
-            f"ad={area:.3f} as={area:.3f} pd={perimeter:.2f} ps={perimeter:.2f}")
-    return line + (f"   $ {reason}" if reason else "")
 
 
 def netlist():
