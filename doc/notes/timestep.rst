@@ -21,3 +21,13 @@ figure in the README, since the trim bench uses the same step. A finer step
 would cost most of the 30 s that an 8 us whole-circuit transient may take;
 the step stays at 2 ns in this first cut, and the trimmed error carries this
 bias.
+
+Transient length of the trim
+----------------------------
+
+The trim measures the period from 2.5 us on, and needs four rising edges
+there. With 7 us transients the slow corner failed at its first step:
+code 96 runs at 0.74 MHz there, and only three rising edges fell between
+2.5 and 7 us. The trim's transients are now 8 us long, the length that the
+run-time budget was set for, and the slow corner trims (``signoff run``,
+schematic).
