@@ -50,7 +50,12 @@ def fit_code(codes, mhz, target=TARGET_MHZ):
     if slope <= 0:
         raise TrimError(f"the period does not rise with the code: {f1:g} MHz at {c1}, {f2:g} MHz at {c2}")
     offset = 1.0 / f1 - slope * c1
-    return clamp(round((1.0 / target - offset) / slope), FREQ_CODES), offset, slope
+    return code_for(offset, slope, target), offset, slope
+
+
+def code_for(offset, slope, target=TARGET_MHZ):
+    """Frequency code whose period a + b code is nearest the target's."""
+    return clamp(round((1.0 / target - offset) / slope), FREQ_CODES)
 
 
 def clamp(code, codes):
@@ -94,7 +99,7 @@ def worst(values):
 def trim(simulate, target=TARGET_MHZ, log=print):
     """The three steps of the trim, then the drift over temperature and supply at the trimmed codes."""
     fits = simulate([Point(code, TAP_NOMINAL, TRIM_TEMP, TRIM_VDD) for code in FIT_CODES])
-    guess, _, _ = fit_code(FIT_CODES, fits, target)
+    guess, _, slope = fit_code(FIT_CODES, fits, target)
     first_code, _ = nearest_code(simulate, guess, TAP_NOMINAL, target)
     log(f"step 1: {fits[0]:.5f} MHz at code {FIT_CODES[0]}, {fits[1]:.5f} MHz at {FIT_CODES[1]}, code {first_code}")
 
@@ -105,9 +110,7 @@ def trim(simulate, target=TARGET_MHZ, log=print):
     log(f"step 2: hot offset {offsets[0]:+.3f}% at tap {TAP_PAIR[0]}, {offsets[1]:+.3f}% at tap {TAP_PAIR[1]}, tap {tap_code}")
 
     (moved,) = simulate([Point(first_code, tap_code, TRIM_TEMP, TRIM_VDD)])
-    _, _, slope = fit_code(FIT_CODES, fits, target)
-    offset = 1.0 / moved - slope * first_code
-    guess = clamp(round((1.0 / target - offset) / slope), FREQ_CODES)
+    guess = code_for(1.0 / moved - slope * first_code, slope, target)
     freq_code, trimmed = nearest_code(simulate, guess, tap_code, target)
     log(f"step 3: {moved:.5f} MHz at code {first_code} with tap {tap_code}, code {freq_code}")
 
