@@ -132,9 +132,17 @@ def trim(simulate, target=TARGET_MHZ, log=print):
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def code_pins(freq_code, tap_code):
+    """Static code pins, each driven through 1 kOhm from vdd or ground."""
+    level = lambda bit: "code_high" if bit else "0"
+    lines = ["vhigh code_high 0 {vdd}"]
+    lines += [f"rf{bit} {level(freq_code >> bit & 1)} f{bit} 1k" for bit in range(7)]
+    lines += [f"rt{bit} {level(tap_code >> bit & 1)} t{bit} 1k" for bit in range(5)]
+    return lines
+
+
 def bench_circuit(point):
     """Core at fixed codes, pins through 1 kOhm, qualifier outputs held high as after wake-up."""
-    level = lambda bit: "code_high" if bit else "0"
     lines = [
         f".include {ROOT}/spice/festrimclock_core.spice",
         "vsupply vdd 0 {vdd}",
@@ -142,11 +150,7 @@ def bench_circuit(point):
         "rreference vref_source vref 1k",
         "venable enable_source 0 pwl 0 0 10n 0 11n {vdd}",
         "renable enable_source enable 1k",
-        "vhigh code_high 0 {vdd}",
-    ]
-    lines += [f"rf{bit} {level(point.freq_code >> bit & 1)} f{bit} 1k" for bit in range(7)]
-    lines += [f"rt{bit} {level(point.tap_code >> bit & 1)} t{bit} 1k" for bit in range(5)]
-    lines += [
+        *code_pins(point.freq_code, point.tap_code),
         "rgate_open vdd_logic gate_open_logic 1k",
         "rclock_ready vdd_logic clock_ready_logic 1k",
         "xdut vdd 0 vref enable f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 clock_out clock_ready",

@@ -13,6 +13,7 @@ import numpy as np
 
 from festrimclock import ngspice
 from festrimclock.extract import crossings
+from festrimclock.trim import code_pins
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = (
@@ -84,18 +85,14 @@ class Run:
 
 
 def pin_sources(run):
-    level = lambda bit: "code_high" if bit else "0"
-    lines = [
+    return [
         "vsupply vdd 0 {vdd}",
         "vreference vref_source 0 {vref}",
         "rreference vref_source vref 1k",
         f"venable enable_source 0 pwl {run.pwl()}",
         "renable enable_source enable 1k",
-        "vhigh code_high 0 {vdd}",
+        *code_pins(FREQ_CODE, TAP_CODE),
     ]
-    lines += [f"rf{bit} {level(FREQ_CODE >> bit & 1)} f{bit} 1k" for bit in range(7)]
-    lines += [f"rt{bit} {level(TAP_CODE >> bit & 1)} t{bit} 1k" for bit in range(5)]
-    return lines
 
 
 def deck(run, header, netlist):
