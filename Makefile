@@ -55,9 +55,10 @@ build/wakeup_qualifier.vvp: rtl/wakeup_qualifier.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s wakeup_qualifier -o $@ $<
 
-# ngspice lowers the case of sim_args, so a root with capitals cannot be
-# written into the copy. Signoff runs are not affected, since signoff links
-# the .vvp into its run folder.
+# A copy for runs by hand. ngspice lowers the case of sim_args, so a root with
+# capitals cannot be written into it. The wakeup bench is not affected, since
+# it compiles its own .vvp into its run folder and points at it by a relative
+# path.
 build/qualifier_cosim.spice: spice/qualifier_cosim.spice build/wakeup_qualifier.vvp
 	@case "$(CURDIR)" in *[A-Z]*) echo "$(CURDIR) has capitals, which ngspice would lower in sim_args" >&2; exit 1;; esac
 	sed '/^\.model/s|\$$ROOT|$(CURDIR)|g' $< > $@

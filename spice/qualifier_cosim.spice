@@ -8,10 +8,11 @@ ainputs [%vd(clock_raw vss) %vd(enable vss) %vd(power_good vss)] [clock_raw_d en
 .model qualifier_inputs adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 
 * WAKE-UP QUALIFIER RTL
-* The vectors follow the module's port list. Signoff fills in $ROOT and links
-* the file into its run folder, because ngspice lowers the case of sim_args.
-* Plain ngspice leaves $ROOT as it is, so a hand run includes the copy that
-* make writes to build/qualifier_cosim.spice instead.
+* The vectors follow the module's port list. ngspice lowers the case of
+* sim_args and leaves $ROOT as it is, so this file is never included directly.
+* The wakeup bench writes a copy that points at its own .vvp by a relative
+* path, and a hand run includes the copy that make writes to
+* build/qualifier_cosim.spice.
 aqualifier [clock_raw_d enable_d power_good_d] [clock_ready_d gate_open_d] qualifier_rtl
 .model qualifier_rtl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/wakeup_qualifier.vvp"] delay=10p)
 
