@@ -24,11 +24,15 @@ HOT_TEMP = 125.0
 FREQ_CODES = range(0, 128)
 TAP_CODES = range(0, 32)
 FIT_CODES = (32, 96)  # two codes far apart for the 1/(a + b code) fit
-TAP_PAIR = (8, 16)  # two tap codes around the nominal gate voltage
 TAP_NOMINAL = 12
-# Design constant: f(125 C)/f(27 C) - 1 that centres the bow of the drift.
-# From the composite-resistor sweep at tt, vgate 0.550 V (doc/notes/temperature_compensation.rst).
-HOT_OFFSET_PCT = -0.12
+TAP_SCAN = (0, 8, 16, 24, 31)  # coarse scan of the hot offset: both ends and every eighth code
+# Design branch: the side of the hot-offset extremum on which a higher tap
+# raises f(125 C)/f(27 C). The resistor point is chosen so that this side
+# holds the target with spare at every corner (temperature compensation note).
+BRANCH_SLOPE = +1
+# Design constant per corner: f(125 C)/f(27 C) - 1 that centres the bow of the drift,
+# from the whole-circuit characterisation (doc/notes/temperature_compensation.rst).
+HOT_OFFSET_PCT = {"tt": -0.12, "slow": -0.12, "fast": -0.12}
 DRIFT_TEMPS = (-40.0, 27.0, 85.0, 125.0)
 DRIFT_VDDS = (1.62, 1.8, 1.98)
 
@@ -80,12 +84,114 @@ def nearest_code(simulate, guess, tap_code, target=TARGET_MHZ):
             return best, tried[best]
 
 
-def tap_for_offset(taps, offsets_pct, wanted_pct=HOT_OFFSET_PCT):
-    """Tap code that puts f(125 C)/f(27 C) - 1 at the design constant, interpolated between two taps."""
-    (t1, t2), (o1, o2) = taps, offsets_pct
-    if o1 == o2:
-        raise TrimError(f"the hot offset does not move with the tap: {o1:g}% at taps {t1} and {t2}")
-    return clamp(round(t1 + (wanted_pct - o1) * (t2 - t1) / (o2 - o1)), TAP_CODES)
+def design_run(taps, offsets, slope=BRANCH_SLOPE, corner="this corner"):
+    """First and last scanned tap of the one stretch whose hot offset moves with the design slope."""
+    signs = [slope * (b - a) > 0 for a, b in zip(offsets, offsets[1:])]
+    starts = [index for index, sign in enumerate(signs) if sign and (index == 0 or not signs[index - 1])]
+    if not starts:
+        raise TrimError(f"{corner}: the hot offset never moves with the design slope over taps {list(taps)}")
+    if len(starts) > 1:
+        raise TrimError(f"{corner}: the hot offset has more than one design branch over taps {list(taps)}: "
+                        + ", ".join(f"{offset:+.3f}%" for offset in offsets))
+    first = starts[0]
+    last = first
+    while last + 1 < len(signs) and signs[last + 1]:
+        last += 1
+    return first, last + 1
+
+
+def hot_offsets(simulate, freq_code, taps):
+    """f(125 C)/f(27 C) - 1 in percent at each tap."""
+    points = [Point(freq_code, tap, temp, TRIM_VDD) for tap in taps for temp in (TRIM_TEMP, HOT_TEMP)]
+    results = simulate(points)
+    return {tap: error_pct(results[2 * index + 1], results[2 * index]) for index, tap in enumerate(taps)}
+
+
+def extremum(measure, low, high, slope=BRANCH_SLOPE):
+    """Tap between low and high where slope times the hot offset peaks, by integer ternary search."""
+    while high - low > 2:
+        left = low + (high - low) // 3
+        right = high - (high - low) // 3
+        values = measure([left, right])
+        if slope * (values[right] - values[left]) > 0:
+            low = left
+        else:
+            high = right
+    inside = list(range(low, high + 1))
+    values = measure(inside)
+    return max(inside, key=lambda tap: slope * values[tap])
+
+
+def bracket(measure, low, high, target):
+    """Adjacent taps between low and high whose hot offsets lie either side of the target, by bisection."""
+    ends = measure([low, high])
+    side = ends[low] - target
+    if side * (ends[high] - target) > 0:
+        raise TrimError(f"taps {low} and {high} do not bracket {target:+.3f}%")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if (measure([middle])[middle] - target) * side > 0:
+            low = middle
+        else:
+            high = middle
+    return low, high
+
+
+def tap_for_target(measure, target, taps=TAP_SCAN, slope=BRANCH_SLOPE, corner="this corner", log=print):
+    """Tap code on the design branch whose hot offset is nearest the target.
+
+    measure(taps) returns {tap: hot offset in percent}, and repeats no run.
+    """
+    scanned = measure(list(taps))
+    offsets = [scanned[tap] for tap in taps]
+    log("tap scan: " + ", ".join(f"{tap}: {offset:+.3f}%" for tap, offset in zip(taps, offsets)))
+    first, last = design_run(taps, offsets, slope, corner)
+    low, high = taps[first], taps[last]
+
+    # The branch runs on past its scanned stretch to an extremum, which is
+    # searched only when the target lies beyond the stretch. The scanned tap
+    # next to the extremum may already lie past it, so the bracket starts one
+    # scanned tap further in.
+    span = (low, high)
+    if slope * (target - scanned[high]) > 0 and last + 1 < len(taps):
+        high = extremum(measure, taps[last - 1], taps[last + 1], slope)
+        span = (taps[last - 1], high)
+    elif slope * (target - scanned[low]) < 0 and first > 0:
+        low = extremum(measure, taps[first - 1], taps[first + 1], -slope)
+        span = (low, taps[first + 1])
+    ends = measure(list(span))
+    if not slope * ends[span[0]] <= slope * target <= slope * ends[span[1]]:
+        reach = measure([low, high])
+        raise TrimError(f"{corner}: the design branch, taps {low} to {high}, reaches {reach[low]:+.3f}% to "
+                        f"{reach[high]:+.3f}% at 125 C and does not hold the target {target:+.3f}%")
+
+    below, above = bracket(measure, *span, target)
+    values = measure([below, above])
+    tap = min((below, above), key=lambda code: (abs(values[code] - target), code))
+
+    # Neighbours of the chosen tap on the branch must lie no nearer the target.
+    neighbours = [code for code in (tap - 1, tap + 1) if low <= code <= high]
+    values = measure(neighbours + [tap])
+    nearer = [code for code in neighbours if abs(values[code] - target) < abs(values[tap] - target)]
+    if nearer:
+        raise TrimError(f"{corner}: tap {nearer[0]} lies nearer the target than the bracketed tap {tap}")
+    log(f"tap {tap}: {values[tap]:+.3f}% at 125 C, branch taps {low} to {high}, target {target:+.3f}%")
+    return tap
+
+
+class Offsets:
+    """Hot offsets at one frequency code, each tap simulated once."""
+
+    def __init__(self, simulate, freq_code):
+        self.simulate = simulate
+        self.freq_code = freq_code
+        self.known = {}
+
+    def __call__(self, taps):
+        wanted = sorted(set(tap for tap in taps if tap not in self.known))
+        if wanted:
+            self.known.update(hot_offsets(self.simulate, self.freq_code, wanted))
+        return {tap: self.known[tap] for tap in taps}
 
 
 def worst(values):
@@ -96,18 +202,18 @@ def worst(values):
     return max(values, key=abs)
 
 
-def trim(simulate, target=TARGET_MHZ, log=print):
+def trim(simulate, target=TARGET_MHZ, corner="tt", log=print):
     """The three steps of the trim, then the drift over temperature and supply at the trimmed codes."""
+    if corner not in HOT_OFFSET_PCT:
+        raise TrimError(f"no hot offset is set for the corner {corner}")
     fits = simulate([Point(code, TAP_NOMINAL, TRIM_TEMP, TRIM_VDD) for code in FIT_CODES])
     guess, _, slope = fit_code(FIT_CODES, fits, target)
     first_code, _ = nearest_code(simulate, guess, TAP_NOMINAL, target)
     log(f"step 1: {fits[0]:.5f} MHz at code {FIT_CODES[0]}, {fits[1]:.5f} MHz at {FIT_CODES[1]}, code {first_code}")
 
-    corners = [Point(first_code, tap, temp, TRIM_VDD) for tap in TAP_PAIR for temp in (TRIM_TEMP, HOT_TEMP)]
-    cold1, hot1, cold2, hot2 = simulate(corners)
-    offsets = (error_pct(hot1, cold1), error_pct(hot2, cold2))
-    tap_code = tap_for_offset(TAP_PAIR, offsets)
-    log(f"step 2: hot offset {offsets[0]:+.3f}% at tap {TAP_PAIR[0]}, {offsets[1]:+.3f}% at tap {TAP_PAIR[1]}, tap {tap_code}")
+    offsets = Offsets(simulate, first_code)
+    tap_code = tap_for_target(offsets, HOT_OFFSET_PCT[corner], corner=corner, log=log)
+    log(f"step 2: tap {tap_code} at code {first_code}")
 
     (moved,) = simulate([Point(first_code, tap_code, TRIM_TEMP, TRIM_VDD)])
     guess = code_for(1.0 / moved - slope * first_code, slope, target)
@@ -142,7 +248,12 @@ def code_pins(freq_code, tap_code):
 
 
 def bench_circuit(point):
-    """Core at fixed codes, pins through 1 kOhm, qualifier outputs held high as after wake-up."""
+    """Core at fixed codes, pins through 1 kOhm, started from enable low as the macro starts.
+
+    The qualifier's outputs are a stand-in that opens the gate 1 us after
+    enable. Held high from the start, they would hold the core on at the
+    operating point, from which it can settle with both ramps at the rail.
+    """
     lines = [
         f".include {ROOT}/spice/festrimclock_core.spice",
         "vsupply vdd 0 {vdd}",
@@ -151,8 +262,9 @@ def bench_circuit(point):
         "venable enable_source 0 pwl 0 0 10n 0 11n {vdd}",
         "renable enable_source enable 1k",
         *code_pins(point.freq_code, point.tap_code),
-        "rgate_open vdd_logic gate_open_logic 1k",
-        "rclock_ready vdd_logic clock_ready_logic 1k",
+        "vlogic logic_source 0 pwl 0 0 1u 0 1.001u {vdd}",
+        "rgate_open logic_source gate_open_logic 1k",
+        "rclock_ready logic_source clock_ready_logic 1k",
         "xdut vdd 0 vref enable f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 clock_out clock_ready",
         "+ clock_raw power_good gate_open_logic clock_ready_logic vdd_logic festrimclock_core",
         "cload clock_out 0 0.5p",
@@ -208,7 +320,10 @@ def main():
     header, netlist, folder = ngspice.signoff_environment()
     workers = max(1, (os.cpu_count() or 1) // 3)
     circuit = Circuit(header, netlist, folder / "points", workers)
-    result = trim(circuit)
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise TrimError("SIGNOFF_CORNER is unset")
+    result = trim(circuit, corner=corner)
     for key in ("freq_code", "tap_code"):
         print(f"{key} = {result[key]}")
     for key in ("trimmed_mhz", "freq_error_pct", "drift_pct"):

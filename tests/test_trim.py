@@ -62,20 +62,96 @@ def test_codes_are_clamped_to_the_array(a, expected):
 
 # TAP CODE
 
-def test_tap_for_offset_hits_the_design_constant():
-    # offsets rise 0.04% a tap from -0.60% at tap 0, so -0.12% sits at tap 12
-    offsets = (-0.60 + 0.04 * 8, -0.60 + 0.04 * 16)
-    assert trim.tap_for_offset((8, 16), offsets, -0.12) == 12
+def curve(peak_tap, peak_pct, bend):
+    """Hot offset against the tap with one extremum: a maximum for bend > 0, a minimum for bend < 0."""
+    return lambda tap: peak_pct - bend * (tap - peak_tap) ** 2
 
 
-def test_tap_for_offset_follows_a_falling_slope():
-    offsets = (0.20 - 0.04 * 8, 0.20 - 0.04 * 16)
-    assert trim.tap_for_offset((8, 16), offsets, -0.12) == 8
+class Response:
+    """measure() for tap_for_target, counting the taps it asks for."""
+
+    def __init__(self, offset):
+        self.offset = offset
+        self.asked = []
+
+    def __call__(self, taps):
+        self.asked += [tap for tap in taps if tap not in self.asked]
+        return {tap: self.offset(tap) for tap in taps}
 
 
-def test_tap_for_offset_needs_a_slope():
+def nearest_on(offset, taps, target):
+    return min(taps, key=lambda tap: abs(offset(tap) - target))
+
+
+def quiet(line):
+    pass
+
+
+def test_target_on_both_branches_takes_the_design_branch():
+    # a maximum of +2% at tap 16: 0.0% is crossed near tap 1.9 and again near tap 30.1
+    offset = curve(16, 2.0, 0.01)
+    assert trim.tap_for_target(Response(offset), 0.0, slope=+1, log=quiet) == 2
+    assert trim.tap_for_target(Response(offset), 0.0, slope=-1, log=quiet) == 30
+
+
+def test_target_past_the_extremum_fails_and_names_the_corner():
+    offset = curve(20, 2.0, 0.01)
+    with pytest.raises(TrimError, match="fast"):
+        trim.tap_for_target(Response(offset), 2.5, corner="fast", log=quiet)
+
+
+def test_target_on_the_wrong_side_of_a_monotonic_branch_fails():
+    with pytest.raises(TrimError, match="slow"):
+        trim.tap_for_target(Response(lambda tap: -1.0 + 0.1 * tap), 3.0, corner="slow", log=quiet)
+
+
+def test_target_between_the_last_scanned_tap_and_the_extremum():
+    # scanned +1.84% at tap 16, the maximum of +2% at tap 20
+    offset = curve(20, 2.0, 0.01)
+    assert trim.tap_for_target(Response(offset), 1.95, log=quiet) == nearest_on(offset, range(16, 21), 1.95) == 18
+
+
+def test_extremum_before_the_last_scanned_tap():
+    # the maximum at tap 14 lies between the scanned taps 8 and 16
+    offset = curve(14, 2.0, 0.01)
+    tap = trim.tap_for_target(Response(offset), 1.98, log=quiet)
+    assert tap == nearest_on(offset, range(0, 15), 1.98) == 13
+
+
+def test_branch_that_starts_at_a_minimum_inside_the_range():
+    # a minimum of -2% at tap 10, rising to +2.4% at tap 31
+    offset = curve(10, -2.0, -0.01)
+    assert trim.tap_for_target(Response(offset), -1.99, log=quiet) == 11
+
+
+@pytest.mark.parametrize("slope, offset", [(+1, lambda tap: -1.0 + 0.1 * tap), (-1, lambda tap: 1.0 - 0.1 * tap)])
+@pytest.mark.parametrize("place, expected", [(10.3, 10), (10.7, 11)])
+def test_nearest_of_the_two_bracketing_taps(slope, offset, place, expected):
+    target = offset(place)
+    assert trim.tap_for_target(Response(offset), target, slope=slope, log=quiet) == expected
+
+
+def test_a_second_design_branch_fails():
+    # rises, falls, rises again over the scanned taps
+    offsets = {0: -1.0, 8: 0.5, 16: -0.5, 24: 0.2, 31: 1.0}
+    with pytest.raises(TrimError, match="more than one"):
+        trim.tap_for_target(lambda taps: {tap: offsets[tap] for tap in taps}, 0.0, log=quiet)
+
+
+def test_a_flat_response_fails():
+    with pytest.raises(TrimError, match="never moves"):
+        trim.tap_for_target(Response(lambda tap: -0.3), -0.3, log=quiet)
+
+
+def test_bracket_refuses_ends_on_one_side():
     with pytest.raises(TrimError):
-        trim.tap_for_offset((8, 16), (-0.3, -0.3))
+        trim.bracket(Response(lambda tap: 0.1 * tap), 0, 8, 2.0)
+
+
+def test_tap_search_stays_short():
+    response = Response(curve(20, 2.0, 0.01))
+    trim.tap_for_target(response, 1.95, log=quiet)
+    assert len(response.asked) <= 14
 
 
 # WORST OF A SET
@@ -95,14 +171,20 @@ def test_worst_of_nothing_fails():
 
 # WHOLE PROCEDURE
 
-def test_trim_on_a_model_lands_on_the_best_codes():
+def test_trim_on_a_model_lands_on_the_best_codes(monkeypatch):
+    monkeypatch.setitem(trim.HOT_OFFSET_PCT, "tt", -0.12)
     model = Model()
-    result = trim.trim(model, log=lambda line: None)
+    result = trim.trim(model, corner="tt", log=lambda line: None)
     assert result["tap_code"] == 12
     assert result["freq_code"] == best_code(model, 12)
     assert abs(result["freq_error_pct"]) < 0.3
     cold_high_supply = 100.0 * (1.003 * (1.0 + 0.001 * 0.18) - 1.0)
     assert result["drift_pct"] == pytest.approx(cold_high_supply, abs=1e-6)
+
+
+def test_trim_at_a_corner_with_no_hot_offset_fails():
+    with pytest.raises(TrimError, match="nokit"):
+        trim.trim(Model(), corner="nokit", log=lambda line: None)
 
 
 def test_error_keeps_its_sign():
