@@ -6,8 +6,10 @@ import sheet
 from sheet import HEAD, SHEET, mos
 
 UNITS = 144                     # 1.2 V / 144 = 8.33 mV a unit, and V1 = 0.5 V falls on unit 60
-UNIT_OHMS = 300e3 / UNITS       # 300 kOhm, 4 uA from vref
-UNIT_LENGTH = round((UNIT_OHMS - HEAD) / SHEET, 2)
+STRING_OHMS = 72e3              # 17.5 kOhm seen at the V1 tap, so the comparators' threshold current moves it little
+UNIT_OHMS = STRING_OHMS / UNITS
+UNIT_WIDTH = 2.0
+UNIT_LENGTH = round((UNIT_OHMS - HEAD * (1.0 + 0.156) / (UNIT_WIDTH + 0.156)) * UNIT_WIDTH / SHEET, 2)
 V1_UNIT = 60
 FIRST_TAP = 54                  # taps 0.450 to 0.708 V cover the best drift point of every corner
 TAPS = 32
@@ -22,8 +24,8 @@ def netlist():
         ".subckt tap_string vref v1 vgate t0 t1 t2 t3 t4 core_on core_off vdd vss",
         "",
         "* STRING SWITCHES",
-        mos("top", "vref", "core_off", "string_top", "vdd", "pfet_01v8_lvt", 20, 0.5, "lvt, since 1.2 V of Vsg and a raised body barely turn a regular device on at slow"),
-        mos("bottom", "tap0", "core_on", "vss", "vss", "nfet_01v8", 10, 0.5, "about 150 Ohm, 0.05% of the string"),
+        mos("top", "vref", "core_off", "string_top", "vdd", "pfet_01v8_lvt", 40, 0.5, "lvt, since 1.2 V of Vsg and a raised body barely turn a regular device on at slow"),
+        mos("bottom", "tap0", "core_on", "vss", "vss", "nfet_01v8", 20, 0.5, "about 80 Ohm, 0.1% of the string"),
         "",
         f"* STRING ({UNITS} units of {UNIT_OHMS:.0f} Ohm)",
     ]
@@ -32,7 +34,7 @@ def netlist():
         bottom = tap(index)
         top = "string_top" if index == UNITS - 1 else tap(index + 1)
         reason = "one unit everywhere, so the taps are ratios" if index == 0 else None
-        line = f"xr{index} {top} {bottom} vss sky130_fd_pr__res_high_po w=1 l={UNIT_LENGTH}"
+        line = f"xr{index} {top} {bottom} vss sky130_fd_pr__res_high_po w={UNIT_WIDTH:g} l={UNIT_LENGTH}"
         lines.append(line + (f"   $ {reason}" if reason else ""))
         terminals[top] = terminals.get(top, 0) + 1
         terminals[bottom] = terminals.get(bottom, 0) + 1
