@@ -118,11 +118,11 @@ C {lab_pin.sym} 420 1500 0 0 {name=l74 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 460 1470 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 460 1500 0 1 {name=l76 sig_type=std_logic lab=vdd}
 T {COMPENSATION} 0 1670 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=null W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=null W=1 L=120 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1830 0 1 {name=l77 sig_type=std_logic lab=first}
 C {lab_pin.sym} 0 1770 0 1 {name=l78 sig_type=std_logic lab=zero}
 C {lab_pin.sym} -20 1800 0 0 {name=l79 sig_type=std_logic lab=vss}
-T {about 1/gm of the second stage} -20 1850 0 0 0.2 0.2 {}
+T {about 39 kOhm, so the zero lands near 5 MHz in the left half-plane} -20 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1800 0 0 {name=miller W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 440 1770 0 1 {name=l80 sig_type=std_logic lab=zero}
 C {lab_pin.sym} 440 1830 0 1 {name=l81 sig_type=std_logic lab=out}
