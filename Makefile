@@ -9,10 +9,14 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES = tap_string bias ota composite_resistor ramp ramp_capacitor comparator sr_latch clock_driver power_switch
 GENERATED = cells/composite_resistor.sch cells/tap_string.sch
 NETLISTS = $(LEAVES:%=build/cells/%.spice)
+DRAWN = ota ramp_capacitor
+LAYOUTS = $(DRAWN:%=build/layout/%.gds)
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup cells check-generated trim test qualifier qualifier-test signoff
+.PHONY: all setup cells layout check-generated trim test qualifier qualifier-test signoff
 
-all: cells qualifier
+all: cells layout qualifier
 
 # SET-UP
 setup: build/setup.stamp
@@ -34,18 +38,27 @@ build/cells/%.spice: cells/%.sch
 	$(XSCHEM) -q -x -n -s -o $(@D) --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1" $< > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ holds no .subckt $*" >&2; cat $(@D)/$*.log; exit 1; }
 
+# LAYOUT
+# Each block is drawn by its own Magic script, which writes the GDS named last on its command line.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< $(CURDIR)/$@ > $*.log 2>&1 < /dev/null || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written" >&2; tail -20 $(@D)/$*.log; exit 1; }
+
 check-generated:
 	for script in $(GENERATED:.sch=.py); do $(PYTHON) $$script; done
 	git diff --exit-code -- $(GENERATED)
 
 # MAIN JOB AND TESTS
-trim: setup cells qualifier
+trim: setup cells layout qualifier
 	$(SIGNOFF) sim signoff/festrimclock.toml trim --corner tt
 
 test: setup cells qualifier-test
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cells qualifier
+signoff: setup cells layout qualifier
 	$(SIGNOFF) run signoff/festrimclock.toml
 
 # WAKE-UP QUALIFIER

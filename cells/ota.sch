@@ -19,7 +19,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {unit of every PMOS source} -20 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 0 0 0 {name=park_ibias W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 440 0 0 0 {name=park_ibias W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 30 0 1 {name=l5 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 420 0 0 0 {name=l6 sig_type=std_logic lab=core_on}
 C {lab_pin.sym} 460 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
@@ -118,44 +118,31 @@ C {lab_pin.sym} 420 1500 0 0 {name=l74 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 460 1470 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 460 1500 0 1 {name=l76 sig_type=std_logic lab=vdd}
 T {COMPENSATION} 0 1670 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=null W=1 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=null W=0.69 L=105 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1830 0 1 {name=l77 sig_type=std_logic lab=first}
 C {lab_pin.sym} 0 1770 0 1 {name=l78 sig_type=std_logic lab=zero}
 C {lab_pin.sym} -20 1800 0 0 {name=l79 sig_type=std_logic lab=vss}
-T {about 39 kOhm, so the zero lands near 5 MHz in the left half-plane} -20 1850 0 0 0.2 0.2 {}
+T {about 49 kOhm in three segments, so the zero sits near 4 MHz in the left half-plane} -20 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1800 0 0 {name=miller W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 440 1770 0 1 {name=l80 sig_type=std_logic lab=zero}
 C {lab_pin.sym} 440 1830 0 1 {name=l81 sig_type=std_logic lab=out}
 T {1 pF for 2 MHz unity gain} 420 1850 0 0 0.2 0.2 {}
 T {POWER-DOWN CLAMPS} 0 1970 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=park_first W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=park_first W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 1 {name=l82 sig_type=std_logic lab=first}
 C {lab_pin.sym} -20 2100 0 0 {name=l83 sig_type=std_logic lab=core_off}
 C {lab_pin.sym} 20 2130 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2100 0 1 {name=l85 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 440 2100 0 0 {name=park_mirror W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 2100 0 0 {name=park_mirror W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 2070 0 1 {name=l86 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 420 2100 0 0 {name=l87 sig_type=std_logic lab=core_off}
 C {lab_pin.sym} 460 2130 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 2100 0 1 {name=l89 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 880 2100 0 0 {name=park_out W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 2100 0 0 {name=park_out W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 2070 0 1 {name=l90 sig_type=std_logic lab=out}
 C {lab_pin.sym} 860 2100 0 0 {name=l91 sig_type=std_logic lab=core_off}
 C {lab_pin.sym} 900 2130 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 2100 0 1 {name=l93 sig_type=std_logic lab=vss}
-T {WIRE LOADS} 0 2270 0 0 0.4 0.4 {}
-C {capa.sym} 0 2400 0 0 {name=cw_tail m=1 value=3.5f}
-C {lab_pin.sym} 0 2370 0 1 {name=l94 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 0 2430 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {capa.sym} 440 2400 0 0 {name=cw_first m=1 value=5.5f}
-C {lab_pin.sym} 440 2370 0 1 {name=l96 sig_type=std_logic lab=first}
-C {lab_pin.sym} 440 2430 0 1 {name=l97 sig_type=std_logic lab=vss}
-C {capa.sym} 880 2400 0 0 {name=cw_mirror m=1 value=4.5f}
-C {lab_pin.sym} 880 2370 0 1 {name=l98 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 880 2430 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {capa.sym} 1320 2400 0 0 {name=cw_zero m=1 value=2f}
-C {lab_pin.sym} 1320 2370 0 1 {name=l100 sig_type=std_logic lab=zero}
-C {lab_pin.sym} 1320 2430 0 1 {name=l101 sig_type=std_logic lab=vss}
 T {pulls the mirror gate to vdd while off} 420 50 0 0 0.2 0.2 {}
 T {1 uA unit, 3 uA of tail} -20 350 0 0 0.2 0.2 {}
 T {1 uA unit, 3 uA of tail} 420 350 0 0 0.2 0.2 {}
