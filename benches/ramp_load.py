@@ -11,33 +11,42 @@ from festrimclock import ngspice  # noqa: E402
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 RAMP_LEVELS = (0.1, 0.3, 0.45)
-V_TOP = 0.49
-V_GATE = 0.54
+V1 = 0.5
+FIRST_TAP = 54                  # string unit of tap 0, 1.2/144 V each
 
 
 def code_sources(code):
     return "\n".join(f"vcode{bit} code{bit} 0 {1.8 if code >> bit & 1 else 0}" for bit in range(7))
 
 
-def current_deck(header, code):
+def current_deck(header, code, gate):
     pins = " ".join(f"code{bit}" for bit in range(7))
     return f"""ramp current
 {header}
 .include {ROOT}/build/cells/composite_resistor.spice
 .include {ROOT}/build/cells/ramp.spice
-vgate gate 0 {V_GATE}
+.include {ROOT}/build/cells/ota.spice
+.include {ROOT}/build/cells/bias.spice
+vgate_source gate_source 0 {gate}
+rgate gate_source gate 1k
+vv1_source v1_source 0 {V1}
+rv1 v1_source v1 1k
 vsupply vdd 0 1.8
+von on 0 1.8
+voff off 0 0
 {code_sources(code)}
 vsense r_top resistor_top 0
 xresistor resistor_top gate {pins} vdd 0 composite_resistor
-* The loop is closed by a high-gain source here, to read the mirror alone.
-eloop follower_gate 0 vol='min(1.8, max(0, 1000*({V_TOP} - v(r_top)) + 1.2))'
+xbias ibias_ota ibias_a ibias_b on off vdd 0 bias
+xota v1 r_top follower_gate ibias_ota on off vdd 0 ota
 xramp follower_gate r_top ramp_a ramp_b 0 0 vdd 0 vdd 0 ramp
 vramp_a ramp_a 0 0.3
 vramp_b ramp_b 0 0.3
 .control
 op
 let resistance_kohm = v(r_top)/i(vsense)*1e-3
+let top_mv = v(r_top)*1e3
+print top_mv
 let copy_ua = i(vramp_a)*1e6
 print resistance_kohm copy_ua
 .endc
@@ -79,7 +88,8 @@ def main():
     parser.add_argument("--folder", default="build/ramp_load")
     parser.add_argument("--process", default="tt")
     parser.add_argument("--res", default="typical")
-    parser.add_argument("--code", type=int, default=62)
+    parser.add_argument("--code", type=int, default=53)
+    parser.add_argument("--tap", type=int, default=20)
     args = parser.parse_args()
     folder = Path(args.folder)
 
@@ -87,8 +97,8 @@ def main():
         return ngspice.kit_header(process=args.process, res=args.res, cap=args.res, temp=temp)
 
     def current(temp):
-        log = ngspice.run(current_deck(header(temp), args.code), "current", folder / f"current_{temp:g}")
-        return value(log, "resistance_kohm"), value(log, "copy_ua")
+        log = ngspice.run(current_deck(header(temp), args.code, (FIRST_TAP + args.tap) * 1.2 / 144), "current", folder / f"current_{temp:g}")
+        return value(log, "resistance_kohm"), value(log, "copy_ua"), value(log, "top_mv")
 
     def capacitance(job):
         temp, level = job
@@ -100,9 +110,11 @@ def main():
         currents = list(pool.map(current, TEMPERATURES))
         inputs = list(pool.map(capacitance, jobs))
 
-    print(f"code {args.code}, {args.process}, {V_TOP} V at r_top, gate {V_GATE} V")
-    for temp, (resistance, copy) in zip(TEMPERATURES, currents):
-        print(f"{temp:6g} C  R {resistance:8.2f} kOhm  copy {copy:6.4f} uA")
+    print(f"code {args.code}, tap {args.tap}, {args.process}, OTA loop on {V1} V")
+    reference = dict(zip(TEMPERATURES, currents))[27.0][1]
+    for temp, (resistance, copy, top) in zip(TEMPERATURES, currents):
+        print(f"{temp:6g} C  r_top {top:6.2f} mV  R {resistance:8.2f} kOhm  copy {copy:6.4f} uA  "
+              f"{100 * (copy / reference - 1):+.2f}% from 27 C")
     for (temp, level), pf in zip(jobs, inputs):
         print(f"{temp:6g} C  comparator input at {level:4.2f} V  {pf:6.3f} pF")
 

@@ -5,16 +5,17 @@ from pathlib import Path
 import sheet
 from sheet import HEAD, SHEET, mos
 
-UNIT_OHMS = 9228.0              # 8 steps of 1153.5 Ohm, so the code step less the switch share is 0.00453 of 250 kOhm
+UNIT_OHMS = 9480.0              # 8 steps of 1185 Ohm; the device current shrinks the code step by about 3%
 UNIT_LENGTH = round((UNIT_OHMS - HEAD) / SHEET, 2)
-FIXED_UNITS = 16                # code 0 lands near 0.77 of 250 kOhm with the triode share and 127 switch shares
-SHUNT_OHMS = 50e3               # limits the triode rise when cold; best point of the drift sweep
-SHUNT_LENGTH = round((SHUNT_OHMS - HEAD) / SHEET, 2)
+FIXED_UNITS = 2                 # code 0 lands near 0.77 of 250 kOhm with the shunt and 127 switch shares
+SHUNT_OHMS = 181e3
+SHUNT_SEGMENTS = 8              # folded for layout
+SHUNT_LENGTH = round((SHUNT_OHMS / SHUNT_SEGMENTS - HEAD) / SHEET, 2)
 
-SWITCH_WIDTH = 9.0              # unit switch about 80 Ohm, so r is under 0.05 of a step at every corner
+SWITCH_WIDTH = 9.0              # unit switch about 160 Ohm, so r is under 0.05 of a step at every corner
 SWITCH_LENGTH = 0.15
-TRIODE_WIDTH = 4.0              # W/L 2 at 0.55 V of gate: the best drift point of the sweep
-TRIODE_LENGTH = 2.0
+TRIODE_WIDTH = 1.0              # weak inversion near 0.62 V of gate, saturated at about 0.3 V
+TRIODE_LENGTH = 4.0
 
 # Bits 0 to 2 are units in parallel, bit 3 is one unit, bits 4 to 6 are units in series.
 BITS = [("parallel", 8), ("parallel", 4), ("parallel", 2), ("series", 1), ("series", 2), ("series", 4), ("series", 8)]
@@ -45,7 +46,7 @@ def netlist():
         node = following
 
     # Low bits at the top and bit 6 at the bottom keep every switch source between
-    # about 0.09 and 0.2 V, so the unit switches see nearly the same overdrive.
+    # about 0.3 and 0.45 V, so the unit switches see nearly the same overdrive.
     for bit, (arrangement, count) in enumerate(BITS):
         lines += ["", f"* BIT {bit} ({count} unit{'s' if count > 1 else ''} in {arrangement})"]
         gate = f"on{bit}"
@@ -70,12 +71,19 @@ def netlist():
         "",
         "* TRIODE DEVICE AND SHUNT",
         mos("triode", node, "vgate", "vss", "vss", "nfet_01v8", TRIODE_WIDTH, TRIODE_LENGTH,
-            "negative TC near 0.1 V of Vds offsets the poly"),
-        f"xshunt {node} vss vss sky130_fd_pr__res_high_po w=1 l={SHUNT_LENGTH}   $ holds the cold rise of the triode share",
+            "its weak-inversion current rises with T and takes over from the shunt"),
+    ]
+    touch(node, node, "vgate")
+    top = node
+    for index in range(SHUNT_SEGMENTS):
+        following = "vss" if index == SHUNT_SEGMENTS - 1 else f"shunt{index + 1}"
+        lines.append(f"xshunt{index} {top} {following} vss sky130_fd_pr__res_high_po w=1 l={SHUNT_LENGTH}")
+        touch(top, following)
+        top = following
+    lines += [
         "",
         "* SWITCH DRIVE (a switch is on while its bit is low)",
     ]
-    touch(node, node, "vgate")
     for bit in range(len(BITS)):
         lines.append(mos(f"inverter_n{bit}", f"on{bit}", f"f{bit}", "vss", "vss", "nfet_01v8", 1.0, 0.5,
                          "static drive, long for low leakage" if bit == 0 else None))
@@ -84,7 +92,7 @@ def netlist():
 
     lines += ["", "* WIRE LOAD ESTIMATE"]
     for name, count in terminals.items():
-        if name in ("r_top", "vgate"):
+        if name in ("r_top", "vgate", "vss"):
             continue
         lines.append(f"cw_{name} {name} vss {1.0 + 0.5 * count:g}f")
     lines += [".ends", ""]
