@@ -24,7 +24,7 @@ HOT_TEMP = 125.0
 FREQ_CODES = range(0, 128)
 TAP_CODES = range(0, 32)
 FIT_CODES = (32, 96)  # two codes far apart for the 1/(a + b code) fit
-TAP_NOMINAL = 12
+TAP_NOMINAL = 20
 TAP_SCAN = (0, 8, 16, 24, 31)  # coarse scan of the hot offset: both ends and every eighth code
 # Design branch: the side of the hot-offset extremum on which a higher tap
 # raises f(125 C)/f(27 C). The resistor point is chosen so that this side
@@ -32,7 +32,7 @@ TAP_SCAN = (0, 8, 16, 24, 31)  # coarse scan of the hot offset: both ends and ev
 BRANCH_SLOPE = +1
 # Design constant per corner: f(125 C)/f(27 C) - 1 that centres the bow of the drift,
 # from the whole-circuit characterisation (doc/notes/temperature_compensation.rst).
-HOT_OFFSET_PCT = {"tt": -0.12, "slow": -0.12, "fast": -0.12}
+HOT_OFFSET_PCT = {"tt": 0.15, "slow": 0.25, "fast": -0.05}
 DRIFT_TEMPS = (-40.0, 27.0, 85.0, 125.0)
 DRIFT_VDDS = (1.62, 1.8, 1.98)
 

@@ -1,4 +1,4 @@
-# Ramp capacitors: 7 units of cap_mim_m3_1 for each ramp, in two
+# Ramp capacitors: 8 units of cap_mim_m3_1 for each ramp, in two
 # rows of a checkerboard so that ramp A and ramp B share one centroid.
 # The bottom plates are metal3 on vss; the top plates reach two metal5 buses
 # in the gap between the rows.
@@ -8,7 +8,7 @@ load ramp_capacitor -silent
 snap internal
 
 # UNIT GEOMETRY (um, from the unit's lower-left corner, as the kit's generator draws it)
-set size 9.7
+set size 10.0
 set unit_w [expr {$size + 1.86}]        ;# metal3 bottom plate
 set unit_h [expr {$size + 0.4}]
 set plate_top [expr {$size + 0.005}]    ;# top-plate metal4 edges
@@ -16,7 +16,7 @@ set plate_bottom 0.395
 set strip_left [expr {$size + 1.36}]    ;# metal4 strip on the bottom-plate contacts
 set pitch 13.0
 set gap 8.0             ;# between the rows, for the two buses
-set columns 7
+set columns 8
 set row_y [list 0.0 [expr {$unit_h + $gap}]]
 
 proc rect {layer x1 y1 x2 y2} {
