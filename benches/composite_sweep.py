@@ -16,8 +16,9 @@ R_NOMINAL = 250e3
 R_CODE0 = 0.77 * R_NOMINAL
 R_CODE127 = 1.345 * R_NOMINAL
 TEMPERATURES = (-40.0, 0.0, 27.0, 85.0, 125.0)
-SHEET = 325.0                  # res_high_po body, Ohm per square at w = 1 um
-HEAD = 345.8 / 1.156           # one head element at w = 1 um
+SHEET = 325.0                  # res_high_po body, Ohm per square
+WIDTH = 1.41                   # the generator's width, as in the cell
+HEAD = 345.8 / (WIDTH + 0.156) # one head element a resistor
 
 RATIOS = (0.25, 0.5, 1.0, 2.0, 4.0)
 TRIODE_LENGTH = 2.0
@@ -34,16 +35,16 @@ def deck(header):
     lines = ["composite resistor sweep", header, "vgate vg 0 0.8"]
     for index, (ratio, shunt, poly) in enumerate(branches()):
         width = RATIOS[ratio] * TRIODE_LENGTH
-        length = (POLY[poly] - HEAD) / SHEET
+        length = (POLY[poly] - HEAD) * WIDTH / SHEET
         lines.append(f"vtop{index} top{index} 0 {V1}")
-        lines.append(f"xr{index} top{index} mid{index} 0 sky130_fd_pr__res_high_po w=1 l={length:.3f}")
+        lines.append(f"xr{index} top{index} mid{index} 0 sky130_fd_pr__res_high_po w={WIDTH} l={length:.3f}")
         lines.append(
             f"xm{index} mid{index} vg 0 0 sky130_fd_pr__nfet_01v8 w={width:.3f} l={TRIODE_LENGTH} "
             f"ad={0.29 * width:.3f} as={0.29 * width:.3f} pd={2 * width + 0.58:.3f} ps={2 * width + 0.58:.3f}"
         )
         if SHUNTS[shunt] is not None:
-            shunt_length = (SHUNTS[shunt] - HEAD) / SHEET
-            lines.append(f"xs{index} mid{index} 0 0 sky130_fd_pr__res_high_po w=1 l={shunt_length:.3f}")
+            shunt_length = (SHUNTS[shunt] - HEAD) * WIDTH / SHEET
+            lines.append(f"xs{index} mid{index} 0 0 sky130_fd_pr__res_high_po w={WIDTH} l={shunt_length:.3f}")
     count = len(branches())
     saves = " ".join(f"i(vtop{index})" for index in range(count))
     lines += [

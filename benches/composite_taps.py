@@ -9,7 +9,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "cells"))
 from festrimclock import ngspice  # noqa: E402
+from composite_resistor import BITS, SWITCH_LENGTH, SWITCH_WIDTH, UNIT_OHMS  # noqa: E402
 
 V1 = 0.5
 R_NOMINAL = 250e3
@@ -22,7 +24,8 @@ TEMPERATURES = (-40.0, 27.0, 125.0)
 TARGET_PCT = 1.5                # expected 125 C offset that cancels the rest of the loop
 ENDS = (0.8, 1.3)               # code ends that the slow and fast corners use, in tt resistance
 CORNERS = {"tt": ("tt", "typical", 1.8), "ss": ("ss", "high", 1.62), "ff": ("ff", "low", 1.98)}
-SWITCH_TOP = 0.45               # highest switch source, above the shunt and the low bits
+SWITCH_TOP = 0.45               # highest switch source, at the top of the array
+SWITCHES = sum(count for _, count in BITS)
 
 
 def tap_voltages():
@@ -44,8 +47,8 @@ def deck(header, vdd):
         lines.append(f"xr{code} top{code} gate {pins} vdd 0 composite_resistor")
 
     # unit switch on and off, worst source level
-    area, perimeter = 0.29 * 9.0, 2 * (9.0 + 0.29)
-    geometry = f"w=9 l=0.15 ad={area:.3f} as={area:.3f} pd={perimeter:.2f} ps={perimeter:.2f}"
+    area, perimeter = 0.29 * SWITCH_WIDTH, 2 * (SWITCH_WIDTH + 0.29)
+    geometry = f"w={SWITCH_WIDTH:g} l={SWITCH_LENGTH:g} ad={area:.3f} as={area:.3f} pd={perimeter:.2f} ps={perimeter:.2f}"
     lines += [f"von_drain on_drain 0 {SWITCH_TOP + 0.01}", f"von_source on_source 0 {SWITCH_TOP}",
               f"xswitch_on on_drain vdd on_source 0 sky130_fd_pr__nfet_01v8 {geometry}",
               "voff_drain off_drain 0 0.33", "voff_source off_source 0 0.3",
@@ -173,8 +176,9 @@ def main():
             print(f"trim at tap {chosen}, {temp:g} C: code 0 {low / 1e3:.1f} kOhm, code 127 {high / 1e3:.1f} kOhm, "
                   f"ratio {high / low:.4f}, range {span:.2f}%, largest step {step:.3f}%, monotonic {monotonic}")
         _, switch_ohms, leakage = runs[corner, 125.0]
-        print(f"125 C: unit switch {switch_ohms:.1f} Ohm at {SWITCH_TOP} V source, off leakage {leakage * 1e12:.2f} pA per unit, "
-              f"{127 * leakage * 1e9:.3f} nA for 127 units")
+        print(f"125 C: unit switch {switch_ohms:.1f} Ohm at {SWITCH_TOP} V source ({switch_ohms / UNIT_OHMS:.4f} of a unit, "
+              f"which is r / R_lsb), off drain current {leakage * 1e12:.2f} pA per unit, "
+              f"{SWITCHES * leakage * 1e9:.3f} nA for all {SWITCHES} with code 127")
 
 
 if __name__ == "__main__":

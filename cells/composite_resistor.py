@@ -3,51 +3,52 @@
 from pathlib import Path
 
 import sheet
-from sheet import HEAD, SHEET, mos
+from sheet import SHEET, mos
 
-UNIT_OHMS = 9480.0              # 8 steps of 1185 Ohm; the device current shrinks the code step by about 3%
-UNIT_LENGTH = round((UNIT_OHMS - HEAD) / SHEET, 2)
-FIXED_UNITS = 2                 # code 0 lands near 0.77 of 250 kOhm with the shunt and 127 switch shares
+WIDTH = 1.41                    # a width that the kit's generator draws
+HEAD = 345.8 / (WIDTH + 0.156)  # one head element a resistor
+UNIT_OHMS = 9870.0              # 8 steps of 1234 Ohm
+UNIT_LENGTH = round((UNIT_OHMS - HEAD) * WIDTH / SHEET, 2)
+FIXED_GROUPS = (1, 1, 4)        # 2.25 units: two in series, then four in parallel
 SHUNT_OHMS = 181e3
-SHUNT_SEGMENTS = 8              # folded for layout
-SHUNT_LENGTH = round((SHUNT_OHMS / SHUNT_SEGMENTS - HEAD) / SHEET, 2)
+SHUNT_SEGMENTS = 8              # straight segments beside the array
+SHUNT_LENGTH = round((SHUNT_OHMS / SHUNT_SEGMENTS - HEAD) * WIDTH / SHEET, 2)
 
-SWITCH_WIDTH = 9.0              # unit switch about 160 Ohm, so r is under 0.05 of a step at every corner
+SWITCH_WIDTH = 4.0              # unit switch about 280 Ohm at ff and 125 C, r under 0.05 R_lsb
 SWITCH_LENGTH = 0.15
 TRIODE_WIDTH = 1.0              # weak inversion near 0.62 V of gate, saturated at about 0.3 V
 TRIODE_LENGTH = 4.0
 
 # Bits 0 to 2 are units in parallel, bit 3 is one unit, bits 4 to 6 are units in series.
 BITS = [("parallel", 8), ("parallel", 4), ("parallel", 2), ("series", 1), ("series", 2), ("series", 4), ("series", 8)]
+CHAIN = (6, 5, 4, 3, 2, 1, 0)   # from the fixed string down to the triode device
 
 
 def unit(name, top, bottom):
-    return f"x{name} {top} {bottom} vss sky130_fd_pr__res_high_po w=1 l={UNIT_LENGTH}"
+    return f"x{name} {top} {bottom} vss sky130_fd_pr__res_high_po w={WIDTH:g} l={UNIT_LENGTH}"
 
 
 def netlist():
     lines = [
         ".subckt composite_resistor r_top vgate f0 f1 f2 f3 f4 f5 f6 vdd vss",
         "",
-        f"* FIXED STRING ({FIXED_UNITS} units at the top, where no switch sits)",
+        "* FIXED STRING (2.25 units at the top, where no switch sits)",
+        "* Code 0 lands near 0.78 and code 127 near 1.36 of 250 kOhm at tt.",
     ]
-    terminals = {}
-
-    def touch(*nodes):
-        for node in nodes:
-            terminals[node] = terminals.get(node, 0) + 1
-
     node = "r_top"
-    touch(node)
-    for index in range(FIXED_UNITS):
+    for index, count in enumerate(FIXED_GROUPS):
         following = f"fixed{index + 1}"
-        lines.append(unit(f"rf{index}", node, following) + ("   $ same unit as the array, so it tracks" if index == 0 else ""))
-        touch(node, following)
+        for part in range(count):
+            name = f"rf{index}" if count == 1 else f"rf{index}_{part}"
+            lines.append(unit(name, node, following) + ("   $ same unit as the array, so it tracks" if index == 0 else ""))
         node = following
 
-    # Low bits at the top and bit 6 at the bottom keep every switch source between
-    # about 0.3 and 0.45 V, so the unit switches see nearly the same overdrive.
-    for bit, (arrangement, count) in enumerate(BITS):
+    # Bit 6 sits at the top, where the switch sources are highest and Ron is
+    # largest. The Ron mismatch then shortens the carry steps (63 to 64 most)
+    # instead of lengthening them, which with bit 6 at the bottom broke the
+    # 0.6% step limit at the slow corner.
+    for bit in CHAIN:
+        arrangement, count = BITS[bit]
         lines += ["", f"* BIT {bit} ({count} unit{'s' if count > 1 else ''} in {arrangement})"]
         gate = f"on{bit}"
         if arrangement == "parallel":
@@ -56,7 +57,6 @@ def netlist():
                 lines.append(unit(f"r{bit}_{index}", node, following))
                 reason = "one switch per unit, so bit Ron scales as 2^k r" if index == 0 else None
                 lines.append(mos(f"s{bit}_{index}", node, gate, following, "vss", "nfet_01v8", SWITCH_WIDTH, SWITCH_LENGTH, reason))
-                touch(node, following, node, following, gate)
             node = following
         else:
             for index in range(count):
@@ -64,7 +64,6 @@ def netlist():
                 lines.append(unit(f"r{bit}_{index}", node, following))
                 reason = "one switch per unit, so bit Ron scales as 2^k r" if index == 0 else None
                 lines.append(mos(f"s{bit}_{index}", node, gate, following, "vss", "nfet_01v8", SWITCH_WIDTH, SWITCH_LENGTH, reason))
-                touch(node, following, node, following, gate)
                 node = following
 
     lines += [
@@ -73,28 +72,20 @@ def netlist():
         mos("triode", node, "vgate", "vss", "vss", "nfet_01v8", TRIODE_WIDTH, TRIODE_LENGTH,
             "its weak-inversion current rises with T and takes over from the shunt"),
     ]
-    touch(node, node, "vgate")
     top = node
     for index in range(SHUNT_SEGMENTS):
         following = "vss" if index == SHUNT_SEGMENTS - 1 else f"shunt{index + 1}"
-        lines.append(f"xshunt{index} {top} {following} vss sky130_fd_pr__res_high_po w=1 l={SHUNT_LENGTH}")
-        touch(top, following)
+        lines.append(f"xshunt{index} {top} {following} vss sky130_fd_pr__res_high_po w={WIDTH:g} l={SHUNT_LENGTH}")
         top = following
     lines += [
         "",
         "* SWITCH DRIVE (a switch is on while its bit is low)",
     ]
     for bit in range(len(BITS)):
-        lines.append(mos(f"inverter_n{bit}", f"on{bit}", f"f{bit}", "vss", "vss", "nfet_01v8", 1.0, 0.5,
+        lines.append(mos(f"inverter_n{bit}", f"on{bit}", f"f{bit}", "vss", "vss", "nfet_01v8", 1.0, 1.0,
                          "static drive, long for low leakage" if bit == 0 else None))
-        lines.append(mos(f"inverter_p{bit}", f"on{bit}", f"f{bit}", "vdd", "vdd", "pfet_01v8", 1.0, 0.5))
-        touch(f"on{bit}", f"on{bit}")
+        lines.append(mos(f"inverter_p{bit}", f"on{bit}", f"f{bit}", "vdd", "vdd", "pfet_01v8", 1.0, 1.0))
 
-    lines += ["", "* WIRE LOAD ESTIMATE"]
-    for name, count in terminals.items():
-        if name in ("r_top", "vgate", "vss"):
-            continue
-        lines.append(f"cw_{name} {name} vss {1.0 + 0.5 * count:g}f")
     lines += [".ends", ""]
     return "\n".join(lines)
 

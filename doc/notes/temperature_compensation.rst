@@ -6,7 +6,7 @@ with an nfet_01v8 at its grounded end, shunted by res_high_po. The poly rises
 about 6% from 27 to 125 C. The device is biased in weak inversion near 0.6 V of
 gate and about 0.3 V of drain, where its current rises steeply with
 temperature. When cold it carries little and the shunt sets the lower part of
-R; when hot it takes over from the shunt. The gate tap sets how much it takes,
+R. When hot it takes over from the shunt. The gate tap sets how much it takes,
 so the tap moves the 125 C offset of the current over several percent.
 
 The trim aims the 125 C offset of the current at about +1.5%, which cancels
@@ -18,6 +18,12 @@ expects.
 Point
 -----
 
+Every resistor is res_high_po of w 1.41, the generator's width, so the layout
+draws exactly the schematic's devices. Bits 0 to 2 are 8, 4 and 2 units in
+parallel, bit 3 is one unit and bits 4 to 6 are 2, 4 and 8 units in series.
+Each unit has its own switch, so the switch resistance of a bit scales with
+its weight.
+
 .. list-table::
    :header-rows: 1
 
@@ -26,354 +32,201 @@ Point
    * - device
      - nfet_01v8, W 1, L 4, about 0.3 V of drain at the nominal code
    * - shunt
-     - 181 kOhm of res_high_po (w 1) in 8 segments
+     - 181 kOhm in 8 segments of l 97.2
    * - unit resistor
-     - 9480 Ohm (w 1), R_lsb 1185 Ohm
+     - 9870 Ohm (l 41.86), R_lsb 1234 Ohm
    * - fixed units
-     - 2
+     - 2.25 (two in series, then four in parallel)
+   * - order from r_top
+     - fixed units, bit 6, 5, 4, 3, 2, 1, 0, device and shunt
    * - unit switch
-     - nfet_01v8 W 9, L 0.15 (unchanged)
+     - nfet_01v8 W 4, L 0.15
+   * - switch drive
+     - static inverters, nfet_01v8 and pfet_01v8 of W 1, L 1
    * - tap window
-     - (54 + k) x 1.2/144 V, 0.450 to 0.708 V, one string unit a tap (unchanged)
+     - (54 + k) x 1.2/144 V, 0.450 to 0.708 V, one string unit a tap
 
-Search
+The head element of the kit's model is 345.8 Ohm um / (w + 0.156 um), which
+is 220.8 Ohm at w 1.41, and every length is computed from it.
+
+Method
 ------
 
 The device was chosen from I-V tables of thirteen nfet_01v8 sizes (W 0.5 to 4,
-L 2 to 20) at -40, 27 and 125 C at tt, ss with res high and ff with res low.
-A solver placed each size behind 0.5 V with a shunt of 80 to 320 kOhm, set the
-series poly for 250 kOhm at 27 C at every gate voltage, and read the 125 C
-offset and the -40 C departure from the straight line through the 27 and
-125 C values. Only the rising branch of the 125 C offset (below its maximum) is
-useful. The falling branch, where the device is in strong inversion, bows by
-2% to 20%. The search kept sizes whose rising branch passes +1.5% with a
-departure inside 0.5% at every corner, also at the resistance of the codes
-that the slow and fast corners use. Candidates were then checked on the cell.
+L 2 to 20) at -40, 27 and 125 C. A solver placed each size behind 0.5 V with a
+shunt of 80 to 320 kOhm, set the series poly for 250 kOhm at 27 C, and read the
+125 C offset and the -40 C departure from the straight line through the 27 and
+125 C values. Only the rising branch of the 125 C offset (below its maximum)
+is useful, because the falling branch, where the device is in strong
+inversion, bows by 2% to 20%.
 
-``benches/composite_taps.py`` holds 0.5 V across the cell's r_top at 17 codes
-(every eighth and 127, interpolated between, since R is linear in the code)
-and sweeps vgate over the 32 taps at -40, 27 and 125 C, at tt (1.8 V), ss
-with res high (1.62 V) and ff with res low (1.98 V). At each tap it takes the
-code nearest 250 kOhm at 27 C.
+``benches/composite_taps.py`` holds 0.5 V across r_top at 17 codes (every
+eighth and 127, interpolated between) and sweeps vgate over the 32 taps at
+-40, 27 and 125 C, at tt, ss with res high and ff with res low. At each tap it
+takes the code nearest 250 kOhm at 27 C. Because it interpolates, it can't see
+the steps between single codes. Those are read by
+``benches/composite_resistor.sp``, which steps all 128 codes with vgate at
+0.6 V.
 
 .. code-block:: sh
 
-   python3 benches/composite_taps.py --folder build/composite_taps
+   python3 benches/composite_taps.py --folder build/work/resistor_layout/taps3
+   signoff run signoff/composite_resistor.toml -j 2
 
-Attempts
---------
+Results
+-------
 
-The old point (W 4, L 2, 50 kOhm shunt, 80 mV on the device) has its 125 C
-offset peak at about -0.45% inside the window, so it can't cancel the rest of
-the loop. Attempts on the cell (schematic, the command above):
-
-.. list-table::
-   :header-rows: 1
-
-   * - point
-     - 125 C branch (tt / ss / ff)
-     - -40 C from line at +1.5% (tt / ss / ff)
-     - result
-   * - W 2, L 4, 160 kOhm shunt in 107 segments, 4 fixed units
-     - -2.99 to +10.8% (tt)
-     - +1.68% (tt)
-     - missed; the solver had counted on the res_high_po head TC to cancel
-       the bow, but in the kit models used here a short segment tracks the
-       body (a w 1 unit and an l 1600 shunt both read -2.8% and +6.0% at
-       -40 and 125 C), so the heads bought nothing
-   * - W 1, L 4, 190 kOhm shunt, 1 fixed unit
-     - -4.6 to +4.2 / -4.9 to +4.9 / -4.4 to +3.2%
-     - +0.41 / +0.57 / +0.11%
-     - missed at ss by 0.07%
-   * - W 1, L 4, 181 kOhm shunt, 2 fixed units
-     - -4.7 to +3.7 / -4.9 to +4.4 / -4.5 to +2.7%
-     - +0.25 / +0.43 / -0.09%
-     - chosen
-
-Tap response
-------------
-
-Offsets of the current from 27 C with 0.5 V across r_top, at the code nearest
-250 kOhm at 27 C at each tap (schematic, the command above). The departure is
-the -40 C offset less the straight line through the 27 and 125 C values. Taps
-0 to 28 (tt), 0 to 31 (ss) and 0 to 25 (ff) are the design branch.
+The tables below come from the schematic (run ``taps3`` above). A star marks
+the design branch. The departure is the -40 C offset less the straight line
+through the 27 and 125 C values.
 
 .. list-table::
    :header-rows: 1
 
-   * - tap
-     - vgate (V)
-     - tt -40 / 125 C (%)
-     - tt from line
-     - ss -40 / 125 C (%)
-     - ss from line
-     - ff -40 / 125 C (%)
-     - ff from line
-   * - 0
-     - 0.4500
-     - +2.83 / -4.67
-     - -0.36
-     - +2.91 / -4.90
-     - -0.44
-     - +2.74 / -4.45
-     - -0.30
-   * - 1
-     - 0.4583
-     - +2.80 / -4.55
-     - -0.31
-     - +2.88 / -4.80
-     - -0.40
-     - +2.69 / -4.30
-     - -0.25
-   * - 2
-     - 0.4667
-     - +2.76 / -4.41
-     - -0.25
-     - +2.86 / -4.69
-     - -0.35
-     - +2.64 / -4.13
-     - -0.18
-   * - 3
-     - 0.4750
-     - +2.72 / -4.25
-     - -0.19
-     - +2.83 / -4.56
-     - -0.29
-     - +2.58 / -3.94
-     - -0.11
-   * - 4
-     - 0.4833
-     - +2.66 / -4.07
-     - -0.12
-     - +2.78 / -4.41
-     - -0.23
-     - +2.51 / -3.73
-     - -0.04
-   * - 5
-     - 0.4917
-     - +2.60 / -3.87
-     - -0.05
-     - +2.74 / -4.25
-     - -0.16
-     - +2.42 / -3.50
-     - +0.03
-   * - 6
-     - 0.5000
-     - +2.52 / -3.65
-     - +0.03
-     - +2.68 / -4.06
-     - -0.09
-     - +2.32 / -3.25
-     - +0.10
-   * - 7
-     - 0.5083
-     - +2.43 / -3.40
-     - +0.11
-     - +2.62 / -3.86
-     - -0.02
-     - +2.21 / -2.97
-     - +0.18
-   * - 8
-     - 0.5167
-     - +2.33 / -3.13
-     - +0.19
-     - +2.54 / -3.63
-     - +0.06
-     - +2.07 / -2.67
-     - +0.25
-   * - 9
-     - 0.5250
-     - +2.20 / -2.83
-     - +0.27
-     - +2.45 / -3.37
-     - +0.14
-     - +1.91 / -2.35
-     - +0.31
-   * - 10
-     - 0.5333
-     - +2.06 / -2.51
-     - +0.34
-     - +2.34 / -3.09
-     - +0.23
-     - +1.73 / -2.00
-     - +0.36
-   * - 11
-     - 0.5417
-     - +1.89 / -2.16
-     - +0.41
-     - +2.22 / -2.78
-     - +0.31
-     - +1.52 / -1.64
-     - +0.40
-   * - 12
-     - 0.5500
-     - +1.70 / -1.79
-     - +0.48
-     - +2.07 / -2.45
-     - +0.39
-     - +1.28 / -1.26
-     - +0.43
-   * - 13
-     - 0.5583
-     - +1.48 / -1.40
-     - +0.52
-     - +1.90 / -2.09
-     - +0.47
-     - +1.02 / -0.86
-     - +0.43
-   * - 14
-     - 0.5667
-     - +1.23 / -0.99
-     - +0.55
-     - +1.70 / -1.70
-     - +0.53
-     - +0.73 / -0.46
-     - +0.41
-   * - 15
-     - 0.5750
-     - +0.95 / -0.56
-     - +0.56
-     - +1.47 / -1.29
-     - +0.59
-     - +0.41 / -0.06
-     - +0.37
-   * - 16
-     - 0.5833
-     - +0.63 / -0.12
-     - +0.55
-     - +1.21 / -0.86
-     - +0.62
-     - +0.06 / +0.34
-     - +0.30
-   * - 17
-     - 0.5917
-     - +0.29 / +0.32
-     - +0.51
-     - +0.92 / -0.42
-     - +0.64
-     - -0.30 / +0.74
-     - +0.20
-   * - 18
-     - 0.6000
-     - -0.08 / +0.76
-     - +0.44
-     - +0.60 / +0.04
-     - +0.63
-     - -0.69 / +1.12
-     - +0.08
-   * - 19
-     - 0.6083
-     - -0.47 / +1.19
-     - +0.35
-     - +0.25 / +0.51
-     - +0.60
-     - -1.08 / +1.48
-     - -0.07
-   * - 20
-     - 0.6167
-     - -0.88 / +1.61
-     - +0.22
-     - -0.13 / +0.97
-     - +0.54
-     - -1.49 / +1.81
-     - -0.25
-   * - 21
-     - 0.6250
-     - -1.31 / +2.01
-     - +0.07
-     - -0.54 / +1.44
-     - +0.44
-     - -1.89 / +2.10
-     - -0.45
-   * - 22
-     - 0.6333
-     - -1.74 / +2.39
-     - -0.10
-     - -0.97 / +1.89
-     - +0.32
-     - -2.28 / +2.35
-     - -0.67
-   * - 23
-     - 0.6417
-     - -2.17 / +2.74
-     - -0.30
-     - -1.41 / +2.32
-     - +0.17
-     - -2.65 / +2.54
-     - -0.91
-   * - 24
-     - 0.6500
-     - -2.59 / +3.05
-     - -0.51
-     - -1.87 / +2.73
-     - -0.00
-     - -3.00 / +2.65
-     - -1.19
-   * - 25
-     - 0.6583
-     - -3.00 / +3.30
-     - -0.74
-     - -2.32 / +3.10
-     - -0.20
-     - -3.32 / +2.68
-     - -1.49
-   * - 26
-     - 0.6667
-     - -3.38 / +3.51
-     - -0.98
-     - -2.77 / +3.44
-     - -0.42
-     - -3.60 / +2.59
-     - -1.83
-   * - 27
-     - 0.6750
-     - -3.74 / +3.65
-     - -1.24
-     - -3.20 / +3.73
-     - -0.65
-     - -3.83 / +2.34
-     - -2.23
-   * - 28
-     - 0.6833
-     - -4.05 / +3.72
-     - -1.51
-     - -3.61 / +3.98
-     - -0.89
-     - -4.00 / +1.92
-     - -2.69
-   * - 29
-     - 0.6917
-     - -4.33 / +3.67
-     - -1.82
-     - -3.99 / +4.18
-     - -1.13
-     - -4.11 / +1.45
-     - -3.12
-   * - 30
-     - 0.7000
-     - -4.55 / +3.52
-     - -2.14
-     - -4.33 / +4.32
-     - -1.38
-     - -4.16 / +0.96
-     - -3.50
-   * - 31
-     - 0.7083
-     - -4.71 / +3.19
-     - -2.53
-     - -4.63 / +4.38
-     - -1.63
-     - -4.13 / +0.40
-     - -3.86
+   * - corner
+     - design branch, 125 C
+     - target +1.5% at tap
+     - -40 C from line there
+   * - tt
+     - -4.92 to +3.48% (taps 0 to 28)
+     - 20.33
+     - +0.08%
+   * - ss, res high
+     - -5.18 to +4.17% (taps 0 to 31)
+     - 21.70
+     - +0.30%
+   * - ff, res low
+     - -4.67 to +2.43% (taps 0 to 25)
+     - 19.79
+     - -0.31%
 
-At +1.5% the target sits at tap 19.7 (tt), 21.1 (ss) and 19.1 (ff). One tap
-step moves the 125 C offset by 0.36% to 0.46% there and the -40 C departure
-by at most 0.20%. The codes that the corners use change little. At the code
-for 200 kOhm at tt (code 9) the departure at the target is +0.25% (tt),
-+0.42% (ss) and -0.16% (ff), and at the code for 325 kOhm (code 121) it is
-+0.25%, +0.45% and -0.11%, with the branch reaching at least +2.55%.
+One tap moves the 125 C offset by 0.36% to 0.47% near the target and the
+-40 C departure by at most 0.20%. At the code for 200 kOhm at tt (code 4) the
+departure at the target is +0.09% (tt), +0.31% (ss) and -0.24% (ff), and at the
+code for 325 kOhm (code 114) it is 0.00%, +0.21% and -0.38%.
 
-The trim range at the target tap, 27 C:
+Tap response, tt (1.8 V)
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+=====  =========  ====  =========  =========  =============
+tap    vgate (V)  code  -40 C (%)  125 C (%)  from line (%)
+=====  =========  ====  =========  =========  =============
+0*     0.4500     35    +2.92      -4.92      -0.44
+1*     0.4583     35    +2.89      -4.80      -0.39
+2*     0.4667     35    +2.85      -4.66      -0.33
+3*     0.4750     35    +2.81      -4.50      -0.27
+4*     0.4833     36    +2.75      -4.32      -0.20
+5*     0.4917     36    +2.69      -4.12      -0.13
+6*     0.5000     36    +2.61      -3.90      -0.05
+7*     0.5083     36    +2.52      -3.65      +0.03
+8*     0.5167     36    +2.42      -3.38      +0.11
+9*     0.5250     37    +2.29      -3.08      +0.19
+10*    0.5333     37    +2.15      -2.76      +0.26
+11*    0.5417     38    +1.98      -2.41      +0.33
+12*    0.5500     38    +1.79      -2.04      +0.39
+13*    0.5583     39    +1.56      -1.65      +0.44
+14*    0.5667     40    +1.31      -1.23      +0.47
+15*    0.5750     41    +1.03      -0.81      +0.48
+16*    0.5833     42    +0.72      -0.37      +0.46
+17*    0.5917     43    +0.38      +0.07      +0.42
+18*    0.6000     44    +0.01      +0.51      +0.36
+19*    0.6083     46    -0.39      +0.95      +0.26
+20*    0.6167     48    -0.80      +1.37      +0.13
+21*    0.6250     50    -1.23      +1.77      -0.02
+22*    0.6333     52    -1.66      +2.15      -0.20
+23*    0.6417     55    -2.10      +2.49      -0.39
+24*    0.6500     58    -2.53      +2.80      -0.62
+25*    0.6583     61    -2.94      +3.06      -0.85
+26*    0.6667     65    -3.34      +3.27      -1.10
+27*    0.6750     68    -3.69      +3.41      -1.36
+28*    0.6833     72    -4.01      +3.48      -1.63
+29     0.6917     77    -4.28      +3.44      -1.93
+30     0.7000     81    -4.51      +3.28      -2.26
+31     0.7083     86    -4.67      +2.95      -2.66
+=====  =========  ====  =========  =========  =============
+
+Tap response, ss, res high (1.62 V)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+=====  =========  ====  =========  =========  =============
+tap    vgate (V)  code  -40 C (%)  125 C (%)  from line (%)
+=====  =========  ====  =========  =========  =============
+0*     0.4500     10    +3.06      -5.18      -0.48
+1*     0.4583     10    +3.04      -5.08      -0.44
+2*     0.4667     10    +3.01      -4.97      -0.39
+3*     0.4750     10    +2.98      -4.84      -0.33
+4*     0.4833     10    +2.94      -4.70      -0.27
+5*     0.4917     10    +2.89      -4.53      -0.20
+6*     0.5000     10    +2.84      -4.35      -0.13
+7*     0.5083     10    +2.77      -4.14      -0.06
+8*     0.5167     11    +2.69      -3.91      +0.02
+9*     0.5250     11    +2.60      -3.65      +0.10
+10*    0.5333     11    +2.49      -3.37      +0.19
+11*    0.5417     11    +2.37      -3.06      +0.27
+12*    0.5500     12    +2.21      -2.73      +0.35
+13*    0.5583     12    +2.04      -2.36      +0.43
+14*    0.5667     13    +1.84      -1.97      +0.49
+15*    0.5750     13    +1.61      -1.57      +0.54
+16*    0.5833     14    +1.35      -1.13      +0.58
+17*    0.5917     15    +1.06      -0.68      +0.60
+18*    0.6000     16    +0.74      -0.22      +0.59
+19*    0.6083     17    +0.38      +0.25      +0.55
+20*    0.6167     18    -0.00      +0.72      +0.49
+21*    0.6250     20    -0.42      +1.18      +0.39
+22*    0.6333     22    -0.85      +1.63      +0.27
+23*    0.6417     24    -1.30      +2.07      +0.11
+24*    0.6500     26    -1.76      +2.48      -0.07
+25*    0.6583     28    -2.22      +2.85      -0.27
+26*    0.6667     31    -2.67      +3.20      -0.48
+27*    0.6750     34    -3.11      +3.50      -0.72
+28*    0.6833     37    -3.52      +3.75      -0.96
+29*    0.6917     41    -3.91      +3.95      -1.20
+30*    0.7000     44    -4.25      +4.10      -1.45
+31*    0.7083     49    -4.56      +4.17      -1.71
+=====  =========  ====  =========  =========  =============
+
+Tap response, ff, res low (1.98 V)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+=====  =========  ====  =========  =========  =============
+tap    vgate (V)  code  -40 C (%)  125 C (%)  from line (%)
+=====  =========  ====  =========  =========  =============
+0*     0.4500     70    +2.80      -4.67      -0.39
+1*     0.4583     70    +2.76      -4.52      -0.33
+2*     0.4667     70    +2.71      -4.35      -0.26
+3*     0.4750     70    +2.65      -4.16      -0.20
+4*     0.4833     70    +2.58      -3.96      -0.12
+5*     0.4917     71    +2.49      -3.72      -0.05
+6*     0.5000     71    +2.39      -3.47      +0.02
+7*     0.5083     71    +2.28      -3.20      +0.09
+8*     0.5167     72    +2.14      -2.89      +0.16
+9*     0.5250     72    +1.98      -2.57      +0.22
+10*    0.5333     73    +1.80      -2.23      +0.28
+11*    0.5417     74    +1.59      -1.87      +0.32
+12*    0.5500     74    +1.36      -1.49      +0.34
+13*    0.5583     75    +1.09      -1.10      +0.34
+14*    0.5667     77    +0.80      -0.70      +0.32
+15*    0.5750     78    +0.48      -0.29      +0.28
+16*    0.5833     80    +0.13      +0.11      +0.21
+17*    0.5917     81    -0.23      +0.50      +0.11
+18*    0.6000     83    -0.62      +0.88      -0.02
+19*    0.6083     86    -1.02      +1.24      -0.17
+20*    0.6167     88    -1.42      +1.57      -0.35
+21*    0.6250     91    -1.82      +1.86      -0.55
+22*    0.6333     94    -2.21      +2.11      -0.77
+23*    0.6417     97    -2.59      +2.30      -1.02
+24*    0.6500     101   -2.94      +2.41      -1.29
+25*    0.6583     105   -3.26      +2.43      -1.60
+26     0.6667     109   -3.54      +2.33      -1.94
+27     0.6750     114   -3.77      +2.08      -2.35
+28     0.6833     118   -3.94      +1.68      -2.79
+29     0.6917     123   -4.04      +1.10      -3.29
+30     0.7000     127   -4.05      +0.43      -3.76
+31     0.7083     127   -3.99      -0.15      -4.09
+=====  =========  ====  =========  =========  =============
+
+Trim range at the target tap, 27 C (schematic, interpolated every eighth
+code):
 
 .. list-table::
    :header-rows: 1
@@ -384,49 +237,128 @@ The trim range at the target tap, 27 C:
      - range
      - largest step
    * - tt
-     - 190.5 kOhm (0.762)
-     - 331.6 kOhm (1.326)
-     - 27.03%
-     - 0.580%
+     - 195.7 kOhm (0.783)
+     - 339.8 kOhm (1.359)
+     - 26.93%
+     - 0.581%
    * - ss, res high
-     - 216.9 kOhm
-     - 376.1 kOhm
-     - 26.83%
-     - 0.569%
+     - 222.5 kOhm
+     - 383.3 kOhm
+     - 26.54%
+     - 0.570%
    * - ff, res low
-     - 163.0 kOhm
-     - 284.3 kOhm
-     - 27.13%
+     - 165.0 kOhm
+     - 287.7 kOhm
+     - 27.10%
      - 0.585%
 
-The device current shortens the code step by about 3%, and the shortening does
-not depend on the code while the device stays saturated, so R stays linear.
-Code 127 gives 1.326 of nominal at tt against 1.318 that the fast corner needs.
-Each unit switch reads 131 Ohm at ff and 125 C (r = 16 Ohm, 0.014 R_lsb). Its
-off current at 125 C is 98 pA with 30 mV across it, most of it drain junction
-leakage to the body, so 127 units give 12.4 nA. That is above the 2 nA budget
-and is not yet split into bypass and junction current.
+Code 127 gives 1.359 of nominal at tt against the 1.318 that the fast corner
+needs. The unit switch reads 276 Ohm at ff and 125 C with its source at
+0.45 V, so r = 0.028 R_lsb. Its off drain current at 125 C is 45 pA with
+30 mV across it, so the 29 switches give 1.31 nA at code 127, inside the 2 nA
+budget. The bench reads the drain terminal only, so the source junction's
+share is not counted. An earlier figure of 12.4 nA counted 127 switches of W 9
+where the array has 29.
+
+Layout
+------
+
+``layout/composite_resistor.tcl`` draws one row of devices above a channel of
+metal3 tracks, one track a net: the seven drivers, the device, the trim array
+and the shunt. The array is a single row of abutting units that share their
+guard rings, each with its switch below it. The units of every bit are placed
+mirror-symmetric about bit 3 at the centre, in the order 6 0 5 1 6 0 4 2 6 0 5
+1 6 0 from the centre outwards. The six fixed units sit three at each end, and a
+dummy unit with a dummy switch, both tied to vss, closes each end of the row,
+so every trim unit has unit neighbours on both sides. The shunt segments are
+straight and joined in series by metal1 at alternate ends.
+
+The trim rows are judged on the extracted netlist with r_top held at 0.5 V by
+an ideal source and vgate at 0.6 V through 1 kOhm
+(``signoff run signoff/composite_resistor.toml``, zero DRC errors, LVS
+match with 87 devices, 702 fF of wiring):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - fast
+   * - trim_range
+     - at least 25%
+     - 26.91%
+     - 26.63%
+     - 26.98%
+   * - trim_step
+     - at most 0.6%
+     - 0.581%
+     - 0.575%
+     - 0.580%
+   * - trim_monotonic
+     - at least 0
+     - 0.285%
+     - 0.102%
+     - 0.339%
+
+The largest step is code 0 to 1 at every corner. The smallest is the 63 to 64
+carry, shortened on purpose (see the attempts). Mismatch was not simulated.
+At 2.06% / sqrt(w l) a unit has a sigma of 0.27%, so the carry, which sets
+bit 6 against bits 0 to 5, has a sigma of about 117 Ohm at the slow corner.
+Its 0.10% there is about 315 Ohm, near 2.7 sigma, so a few parts in a thousand
+may show a reversal at that carry.
+
+.. image:: ../plots/layout_composite_resistor.png
 
 Whole circuit
 -------------
 
 ``benches/ramp_load.py`` closes the loop with the OTA, the follower and the
-mirror, and reads the copy into a ramp held at 0.3 V. At tt, code 53 and
-tap 20 (schematic, ``python3 benches/ramp_load.py --code 53 --tap 20``) r_top
-sits at 500.0 mV, the cell reads 251.44, 249.22 and 245.26 kOhm at -40, 27
-and 125 C, and the copy is 1.9911, 2.0094 and 2.0434 uA, that is -0.91% and
-+1.69% from 27 C. The -40 C copy lies 0.25% above the straight line, as the
-tap table gives. The older paragraphs below describe the first cut.
+mirror, and reads the copy into a ramp held at 0.3 V. At tt, code 48 and
+tap 20 (schematic, ``python3 benches/ramp_load.py --code 48 --tap 20``) r_top
+sits at 500.0 mV, the cell reads 252.15, 250.12 and 246.75 kOhm at -40, 27
+and 125 C, and the copy is 1.9855, 2.0021 and 2.0312 uA, that is -0.83% and
++1.45% from 27 C. The -40 C copy lies 0.16% above the straight line, as the
+tap table gives.
 
-The oscillator period does not follow. The first trim bench at tt (schematic)
-found the frequency 8.4% low at 125 C, and a worst drift of -12%. Whole-circuit transients at code 62 and
-tap 12 (tt, schematic) show the same ramp current at 27 and 125 C, but a ramp
-time that implies an effective ramp capacitance of 1.76 pF at 27 C and
-1.94 pF at 125 C. The cause is the comparator input device on the
-ramp. Its drain sits on an NMOS diode near 0.6 V, so while the ramp is low
-the device is in triode and loads the ramp with its gate-drain capacitance.
-The same script reads the input capacitance of one comparator at 0.507 pF
-with the ramp at 0.1 V and 0.159 pF at 0.3 V (27 C), against 0.652 and
-0.459 pF at 125 C, because the input device's lower threshold when hot leaves
-it in triode over more of the ramp.
-See the comparator note for the fix.
+Attempts
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - result
+     - cause and fix
+   * - W 4, L 2 device, 50 kOhm shunt, 80 mV on the device
+     - 125 C offset peaks at -0.45% inside the tap window
+     - can't cancel the rest of the loop; moved to weak inversion
+   * - W 2, L 4, 160 kOhm shunt in 107 segments, 4 fixed units
+     - -2.99 to +10.8% (tt), -40 C departure +1.68% at the target
+     - the solver had counted on the head TC to cancel the bow, but in the
+       kit models a short segment tracks the body, so the heads bought nothing
+   * - W 1, L 4, 190 kOhm shunt, 1 fixed unit (w 1)
+     - departure +0.41 / +0.57 / +0.11% (tt / ss / ff)
+     - missed at ss by 0.07%; the shunt was lowered
+   * - W 1, L 4, 181 kOhm shunt, 2 fixed units, w 1 units, W 9 switches
+     - departure +0.25 / +0.43 / -0.09%, code 127 at 1.326
+     - w 1 can't be drawn, and code 127 left the fast corner too little margin
+   * - w 1.41, unit 9480 Ohm, 2.5 fixed units, W 3 switches
+     - code 0 0.786, code 127 1.329 of 250 kOhm (tt)
+     - the larger switch resistance at code 0 took 5 kOhm off the span; the
+       unit was raised to 9870 Ohm and the fixed part set to 2.25 units
+   * - as above with unit 9870 Ohm, 2.25 fixed units, bit 6 at the bottom
+     - code 127 at 1.347, but the code-by-code bench read steps of 0.61% (tt)
+       and 0.85% (slow) at the 63 to 64 carry
+     - the switches of the upper bits sit near 0.45 V of source and have more
+       Ron than those of bit 6 near 0.3 V, which lengthens the carry. W 5, 6,
+       7 and 8 read 0.68, 0.63, 0.61 and 0.585% at slow, and W 8 leaks 2.5 nA.
+       Bit 6 was moved to the top, where the same mismatch shortens the carry,
+       and W 4 kept (chosen point)
+
+The older whole-circuit runs found the frequency 8.4% low at 125 C with the
+current itself flat. The cause was the comparator input device, which loaded
+the ramp with its gate-drain capacitance while in triode (0.507 pF at 0.1 V
+and 27 C). The fix is in the comparator note, and the same bench now reads
+0.007 to 0.19 pF over the ramp.
