@@ -7,7 +7,7 @@ from sheet import SHEET, mos
 
 WIDTH = 1.41                    # a width that the kit's generator draws
 HEAD = 345.8 / (WIDTH + 0.156)  # one head element a resistor
-UNIT_OHMS = 9870.0              # 8 steps of 1234 Ohm
+UNIT_OHMS = 10150.0             # 8 steps of 1269 Ohm, so the step at code 0 sits just under 0.6%
 UNIT_LENGTH = round((UNIT_OHMS - HEAD) * WIDTH / SHEET, 2)
 FIXED_GROUPS = (1, 1, 4)        # 2.25 units: two in series, then four in parallel
 SHUNT_OHMS = 181e3

@@ -12,7 +12,7 @@ snap internal
 # UNIT GEOMETRY (um, as the kit's generators draw them)
 # The lengths repeat UNIT_LENGTH and SHUNT_LENGTH of cells/composite_resistor.py.
 # LVS does not compare resistor bodies, so a change must be made in both.
-set unit_length 41.86
+set unit_length 43.08
 set shunt_length 97.2
 set column 2.54                 ;# abutting units share their guard rings
 set switch_w 4.0
