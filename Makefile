@@ -9,12 +9,12 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES = tap_string bias ota composite_resistor ramp ramp_capacitor comparator sr_latch clock_driver power_switch
 GENERATED = cells/composite_resistor.sch cells/tap_string.sch
 NETLISTS = $(LEAVES:%=build/cells/%.spice)
-DRAWN = ota ramp_capacitor
+DRAWN = ota ramp_capacitor composite_resistor
 LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup cells layout check-generated trim test qualifier qualifier-test signoff
+.PHONY: all setup cells layout crossings trim-mismatch check-generated trim test qualifier qualifier-gates qualifier-test signoff
 
 all: cells layout qualifier
 
@@ -62,7 +62,7 @@ signoff: setup cells layout qualifier
 	$(SIGNOFF) run signoff/festrimclock.toml
 
 # WAKE-UP QUALIFIER
-qualifier: build/wakeup_qualifier.vvp build/qualifier_cosim.spice
+qualifier: build/wakeup_qualifier.vvp build/qualifier_cosim.spice qualifier-gates
 
 build/wakeup_qualifier.vvp: rtl/wakeup_qualifier.sv
 	@mkdir -p $(@D)
@@ -85,3 +85,27 @@ qualifier-test: build/wakeup_qualifier_tb.vvp
 	cat build/wakeup_qualifier_tb.log
 	grep -q '^failures = 0$$' build/wakeup_qualifier_tb.log
 	grep -q '^unknown_outputs = 0$$' build/wakeup_qualifier_tb.log
+
+# GATE-LEVEL QUALIFIER
+# The typical liberty view only picks the cells; the supply and gate-level
+# wake-up benches simulate the kit's cell SPICE.
+YOSYS ?= yosys
+CELL_LIBRARY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CELL_LIBERTY = $(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+qualifier-gates: build/qualifier_gates.spice
+
+build/synth/wakeup_qualifier.v: rtl/wakeup_qualifier.sv synth/wakeup_qualifier.tcl
+	@mkdir -p $(@D)
+	LIBERTY=$(CELL_LIBERTY) NETLIST=$@ $(YOSYS) -c synth/wakeup_qualifier.tcl > $(@D)/yosys.log 2>&1 || { tail -20 $(@D)/yosys.log; rm -f $@; exit 1; }
+
+build/qualifier_gates.spice: build/synth/wakeup_qualifier.v synth/gate_spice.py
+	$(PYTHON) synth/gate_spice.py $< $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice $@
+
+# SWEEPS OUTSIDE CI
+# Their results are recorded in doc/notes/crossings.rst and doc/notes/mismatch_trim.rst.
+crossings: setup cells layout qualifier
+	$(PYTHON) sweeps/crossings.py
+
+trim-mismatch: setup cells layout qualifier
+	$(SIGNOFF) sim sweeps/mismatch.toml trim --corner tt --samples 5 --out build/mismatch -j 4

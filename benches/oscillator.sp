@@ -23,9 +23,13 @@ rt2 code_high t2 1k
 rt3 code_high t3 1k
 rt4 0 t4 1k
 
-* QUALIFIER STAND-IN (outputs held high, as after wake-up)
-rgate_open vdd_logic gate_open_logic 1k
-rclock_ready vdd_logic clock_ready_logic 1k
+* QUALIFIER STAND-IN
+* Low at t = 0 and raised 2 us after enable, once the loop has settled, so the
+* core starts from enable low as in the macro and not from an operating point
+* with gate_open already holding it on.
+vlogic logic_source 0 pwl 0 0 2.01u 0 2.011u {vdd}
+rgate_open logic_source gate_open_logic 1k
+rclock_ready logic_source clock_ready_logic 1k
 
 xdut vdd 0 vref enable f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 clock_out clock_ready
 + clock_raw power_good gate_open_logic clock_ready_logic vdd_logic festrimclock_core
@@ -34,8 +38,8 @@ cload clock_out 0 0.5p
 
 .control
 save v(clock_out)
-tran 2n 8u
-$ four whole periods from the third rising edge on, once start-up is over
+tran 2n 10u
+$ four whole periods from the third rising edge after the gate opens
 meas tran rise_first when v(clock_out)=$&half rise=3
 meas tran rise_last when v(clock_out)=$&half rise=7
 meas tran fall_after when v(clock_out)=$&half td=$&rise_first fall=1

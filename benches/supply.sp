@@ -1,7 +1,11 @@
 festrimclock supply current, running and powered down
 .include $ROOT/spice/festrimclock_core.spice
+.include $ROOT/build/qualifier_gates.spice
+.include $ROOT/spice/festrimclock.spice
 
 * SUPPLIES AND PINS
+* The macro starts from enable low. The qualifier is the gate-level netlist on
+* the kit's cell SPICE behind its header, so its leakage is in the off figure.
 vsupply vdd 0 {vdd}
 vreference vref_source 0 {vref}
 rreference vref_source vref 1k
@@ -23,27 +27,33 @@ rt2 code_high t2 1k
 rt3 code_high t3 1k
 rt4 0 t4 1k
 
-* QUALIFIER STAND-IN
-* Its outputs are high while enabled and fall half a period after enable, as
-* the qualifier's gate does. A stand-in tied to vdd_logic would hold the core
-* on through gate_open for ever.
-vlogic logic_source 0 pwl 0 {vdd} 8.5u {vdd} 8.501u 0
-rgate_open logic_source gate_open_logic 1k
-rclock_ready logic_source clock_ready_logic 1k
-
-xdut vdd 0 vref enable f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 clock_out clock_ready
-+ clock_raw power_good gate_open_logic clock_ready_logic vdd_logic festrimclock_core
+xdut vdd 0 vref enable f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 clock_out clock_ready festrimclock
 cload clock_out 0 0.5p
+cready clock_ready 0 50f
+.csparam half={vdd/2}
 
 .control
-save i(vsupply) i(vreference)
+save i(vsupply) i(vreference) v(clock_ready) v(clock_out) v(xdut.vdd_logic)
 tran 2n 14u
 let current = -i(vsupply) - i(vreference)
-meas tran active avg current from=4u to=8u
-meas tran off avg current from=12u to=14u
-let active_ua = active*1e6
-let off_na = off*1e9
-echo "active_ua = $&active_ua"
-echo "off_na = $&off_na"
+
+$ running once clock_ready is up, and off after the last phase and the qualifier supply have gone
+meas tran ready_at when v(clock_ready)=$&half rise=1
+meas tran stopped_at when v(clock_out)=$&half fall=LAST
+meas tran logic_left find v(xdut.vdd_logic) at=12u
+if ready_at < 5u
+  meas tran active avg current from=5u to=8u
+  let active_ua = active*1e6
+  echo "active_ua = $&active_ua"
+else
+  echo "error: clock_ready not up by 5 us"
+end
+if stopped_at < 10u
+  meas tran off avg current from=12u to=14u
+  let off_na = off*1e9
+  echo "off_na = $&off_na"
+else
+  echo "error: clock_out still running 2 us after enable fell"
+end
 .endc
 .end

@@ -56,12 +56,12 @@ C {lab_pin.sym} 3060 0 0 0 {name=l29 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 3100 -30 0 1 {name=l30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3100 0 0 1 {name=l31 sig_type=std_logic lab=vdd}
 T {START-UP} 0 170 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=start_load W=0.42 L=20 nf=1 mult=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=start_load W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l32 sig_type=std_logic lab=kick}
 C {lab_pin.sym} -20 300 0 0 {name=l33 sig_type=std_logic lab=core_off}
 C {lab_pin.sym} 20 270 0 1 {name=l34 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 300 0 1 {name=l35 sig_type=std_logic lab=vdd}
-T {weak, about 0.2 uA while running} -20 350 0 0 0.2 0.2 {}
+T {weak, about 0.2 uA while running, 0.5 um because the 0.42 um bin fails the ss parameter check} -20 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 300 0 0 {name=start_sense W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 270 0 1 {name=l36 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 420 300 0 0 {name=l37 sig_type=std_logic lab=ngate}

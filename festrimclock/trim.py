@@ -23,7 +23,7 @@ TRIM_VDD = 1.8
 HOT_TEMP = 125.0
 FREQ_CODES = range(0, 128)
 TAP_CODES = range(0, 32)
-FIT_CODES = (32, 96)  # two codes far apart for the 1/(a + b code) fit
+FIT_CODES = (16, 64)  # two codes far apart for the 1/(a + b code) fit; 96 is too slow for 8 us at the slow corner
 TAP_NOMINAL = 20
 TAP_SCAN = (0, 8, 16, 24, 31)  # coarse scan of the hot offset: both ends and every eighth code
 # Design branch: the side of the hot-offset extremum on which a higher tap
@@ -247,7 +247,7 @@ def code_pins(freq_code, tap_code):
     return lines
 
 
-def bench_circuit(point):
+def bench_circuit(point, probes=("v(clock_out)",), stop="8u", waves="clock_out.txt"):
     """Core at fixed codes, pins through 1 kOhm, started from enable low as the macro starts.
 
     The qualifier's outputs are a stand-in that opens the gate 1 us after
@@ -269,9 +269,9 @@ def bench_circuit(point):
         "+ clock_raw power_good gate_open_logic clock_ready_logic vdd_logic festrimclock_core",
         "cload clock_out 0 0.5p",
         ".control",
-        "save v(clock_out)",
-        "tran 2n 8u",
-        "wrdata clock_out.txt v(clock_out)",
+        "save " + " ".join(probes),
+        f"tran 2n {stop}",
+        f"wrdata {waves} " + " ".join(probes),
         ".endc",
         ".end",
     ]

@@ -32,11 +32,13 @@ FREQ_CODE = 61
 TAP_CODE = 12
 EDGE = 1e-9  # enable rise and fall time
 START = 100e-9  # enable rise
-FIRST_ON = 11e-6  # enable high time of the first run
+FIRST_ON = 13e-6  # enable high time of the first run, four settled periods at up to 1.3 us
 SETTLED_FROM = 6.5e-6  # after enable, for the settled period
 OFF_TIME = 1.5e-6  # simulated after the core must have stopped
 SHORT_LOW = 100e-9
 RECOUNT_LOW = 700e-9
+REPEAT_ON = 8.5e-6  # each enable high of the repeat run, ready and two periods at up to 1.3 us
+REPEAT_OFF = 2e-6  # enable low between them, long enough to empty the qualifier supply
 SWEEP_OFFSETS = (-3e-9, -2e-9, -1e-9, 0.0, 1e-9, 2e-9)
 WINDOW = (-30e-9, 10e-9)  # fine steps around the swept clock_raw rise
 FINE_STEP = 0.1e-9
@@ -259,7 +261,14 @@ def fall_log(run, found):
     return lines
 
 
-def summary(ready_delays, period_errors, runts):
+def repeat_spread(delays):
+    """Difference of the ready delays of the two wake-ups of one transient."""
+    if len(delays) != 2:
+        raise BenchError(f"repeat: {len(delays)} wake-ups reached clock_ready, expected 2")
+    return abs(delays[1] - delays[0])
+
+
+def summary(ready_delays, period_errors, runts, spread):
     """The bench's figures: the slowest wake-up and the first period furthest from the settled one."""
     if not ready_delays or len(ready_delays) != len(period_errors):
         raise BenchError("no complete wake-up to judge")
@@ -267,6 +276,7 @@ def summary(ready_delays, period_errors, runts):
         f"ready_us = {max(ready_delays) * 1e6:.4f}",
         f"runt_pulses = {runts}",
         f"first_period_error_pct = {max(period_errors, key=abs):.4f}",
+        f"repeat_spread_ns = {spread * 1e9:.2f}",
     ]
 
 
@@ -316,10 +326,10 @@ class Bench:
 
 
 # RUNS
-# The comparators race at start-up, so two wake-ups in one transient can differ
-# by half a period, and at 2 ns steps even an extra breakpoint moves a later
-# edge by a few ns. Each run therefore repeats the first run's deck exactly up
-# to its first enable fall, which is placed by the first run's edges.
+# At 2 ns steps even an extra breakpoint moves a later edge by a few ns, so
+# each run repeats the first run's deck exactly up to its first enable fall,
+# which is placed by the first run's edges. The repeat run checks that a second
+# wake-up in the same transient starts from the same state.
 
 
 class Clock:
@@ -349,6 +359,12 @@ class Clock:
 def first_run():
     fall = START + FIRST_ON
     return Run("first", [START, fall], fall + 3e-6, [("end of the first run", fall)])
+
+
+def repeat_run():
+    """Two whole wake-ups in one transient, which must give the same ready delay."""
+    toggles = [START, START + REPEAT_ON, START + REPEAT_ON + REPEAT_OFF, START + 2 * REPEAT_ON + REPEAT_OFF]
+    return Run("repeat", toggles, toggles[-1] + OFF_TIME + 2e-6, [("end of the first wake-up", toggles[1])])
 
 
 def branch(name, toggles, events, period, window=None):
@@ -431,14 +447,17 @@ def main():
     clock = Clock(found, first.falls()[0], period)
     hold = hold_run(clock.rise(reference), period)
     phases = phase_runs(clock, reference, counted, period)
+    repeat = repeat_run()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         held = pool.submit(bench.simulate, hold)
+        repeated = pool.submit(bench.simulate, repeat)
         phase_jobs = [pool.submit(bench.simulate, run) for run in phases]
         edges_run = edge_runs(hold, held.result(), period)
         edge_jobs = [pool.submit(bench.simulate, run) for run in edges_run]
-        results = [(first, found), (hold, held.result())]
+        results = [(first, found), (hold, held.result()), (repeat, repeated.result())]
         results += [(run, job.result()) for run, job in zip(phases + edges_run, phase_jobs + edge_jobs)]
 
+    spread = repeat_spread([delay for delay, _ in wakeups(repeat, results[2][1], period)])
     ready_delays, period_errors, runts = [], [], 0
     for run, run_edges in results:
         check_stopped(run, run_edges, period)
@@ -453,7 +472,7 @@ def main():
         print(f"{run.name}: {output_count} output runts ({run_edges.glitches} glitches), {clock_count} clock_raw runts while counting")
         runts += output_count + clock_count
 
-    for line in summary(ready_delays, period_errors, runts):
+    for line in summary(ready_delays, period_errors, runts, spread):
         print(line)
 
 

@@ -8,13 +8,14 @@ xota v1 r_top follower_gate ibias_ota core_on core_off vdd vss ota
 xresistor r_top vgate f0 f1 f2 f3 f4 f5 f6 vdd vss composite_resistor
 
 * RAMPS
-xramp follower_gate r_top ramp_a ramp_b clock_raw clock_raw_b core_on core_off vdd vss ramp
+xramp follower_gate r_top ramp_a ramp_b clock_raw clock_raw_b core_on latch_clear vdd vss ramp
 xcapacitor ramp_a ramp_b vss ramp_capacitor
 xcompare_a ramp_a v1 set ibias_comp_a core_on core_off vdd vss comparator
 xcompare_b ramp_b v1 reset ibias_comp_b core_on core_off vdd vss comparator
-xlatch set reset core_off clock_raw clock_raw_b vdd vss sr_latch
+xlatch set reset latch_clear clock_raw clock_raw_b vdd vss sr_latch
 
 * OUTPUT AND SEQUENCING
 xdriver clock_raw gate_open clock_out vdd vss clock_driver
-xswitch enable gate_open_logic clock_ready_logic power_good core_on core_off gate_open clock_ready vdd_logic vdd vss power_switch
+xswitch enable gate_open_logic clock_ready_logic power_good core_on core_off gate_open clock_ready latch_clear vdd_logic vdd vss
++ power_switch
 .ends

@@ -126,13 +126,24 @@ def test_the_settled_period_needs_four_rises():
 def test_the_summary_takes_the_worst_in_either_order(order):
     delays = [2.5e-6, 3.4e-6][::order]
     errors = [0.1, -0.3][::order]
-    lines = wakeup.summary(delays, errors, 2)
-    assert lines == ["ready_us = 3.4000", "runt_pulses = 2", "first_period_error_pct = -0.3000"]
+    lines = wakeup.summary(delays, errors, 2, 10e-9)
+    assert lines == ["ready_us = 3.4000", "runt_pulses = 2", "first_period_error_pct = -0.3000", "repeat_spread_ns = 10.00"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_repeat_spread_is_the_difference_in_either_order(order):
+    assert wakeup.repeat_spread([3.10e-6, 3.13e-6][::order]) == pytest.approx(30e-9)
+
+
+@pytest.mark.parametrize("delays", [[], [3.1e-6], [3.1e-6, 3.1e-6, 3.1e-6]])
+def test_a_repeat_run_without_two_wake_ups_fails(delays):
+    with pytest.raises(BenchError):
+        wakeup.repeat_spread(delays)
 
 
 def test_a_summary_without_a_wake_up_fails():
     with pytest.raises(BenchError):
-        wakeup.summary([], [], 0)
+        wakeup.summary([], [], 0, 0.0)
 
 
 # CO-SIMULATION SLIPS

@@ -14,7 +14,7 @@ OUTPUTS = {
     "clock_driver": {"clock_out"},
     "comparator": {"out"},
     "ota": {"out"},
-    "power_switch": {"power_good", "core_on", "core_off", "gate_open", "clock_ready", "vdd_logic"},
+    "power_switch": {"power_good", "core_on", "core_off", "latch_clear", "gate_open", "clock_ready", "vdd_logic"},
     "sr_latch": {"q", "qb"},
     "tap_string": {"v1", "vgate"},
 }

@@ -1,46 +1,135 @@
-Wake-up: counted start-up edges and the core start-up race
-==========================================================
+Wake-up: latch clear, the dead state and the gate-level qualifier
+=================================================================
 
-Counted start-up edges (fixed)
-------------------------------
+Start-up sequence
+-----------------
 
-When enable rises, both comparators pulse at once while the bias and the
-ramps settle, and clock_raw can glitch up to about 120 ns after enable. In
-the first wake-up runs the qualifier came out of clear at once and counted
-those glitches as clock cycles, so clock_ready could rise one cycle early.
+Enable raises core_on, which turns on the core and the qualifier's header.
+The supply detector sees the switched supply and raises power_good about
+500 ns later (``cells/power_switch.sch``: 360 kOhm into about 3 pF of gate).
+Until then the power switch holds latch_clear high. latch_clear clears the
+SR latch (q low, qb high) and, through the ramp's park devices, holds both
+ramps at ground. The qualifier is held in clear by the same power_good.
+When power_good rises, ramp A starts from ground and ramp B stays reset, so
+every wake-up starts in the same state and the first clock_raw edge comes
+about half a period later, well clear of the qualifier's own release.
 
-power_good now rises about 330 ns after the supply detector sees the
-qualifier supply (``cells/power_switch.sch``: 200 kOhm into about 3 pF of
-gate), which is past the start-up glitches and still before the first
-regular clock_raw edge at the fast corner (about 0.5 us after enable). The
-qualifier is held in clear until then. The wakeup bench counts short
-clock_raw phases that the qualifier sees while out of clear, and finds none
-at tt, ss and ff (schematic).
+The bias is within 10% of its final current 0.3 us after core_on at every
+corner, and within 5% after 0.33, 0.56 and 0.71 us at slow, tt and fast
+(bias bench, schematic). Its slow tail does not disturb the count, because
+the qualifier counts two whole cycles after the release.
 
-Core start-up race (open)
--------------------------
+SR latch
+--------
 
-Both comparators can fire together when the core starts, which drives the SR
-latch into its forbidden state; which side wins decides whether the first
-regular phase starts on ramp A or ramp B. Two wake-ups in one transient can
-therefore differ by about half a period: the first run of the wakeup bench
-gives clock_ready after 2.75 us or 3.34 us at tt depending on the history.
-The qualifier hides this from clock_out, and ready_us stays inside its
-limit, but the core should start in a known state: a start-up reset that
-holds the latch set until the bias is up is the planned fix. It is on the
-pending list.
+The latch is a NOR pair in which reset and clear win over set:
+
+========  ==========================================  ==========================
+input     effect                                       reason
+========  ==========================================  ==========================
+set       q high, qb low, only while reset and         comparator A, ends ramp A
+          clear are low
+reset     q low, qb high                               comparator B, ends ramp B
+clear     q low, qb high                               start-up, ramp A first
+========  ==========================================  ==========================
+
+With both comparators high the latch resets ramp B, comparator B falls,
+and set then resets ramp A, so the state with both ramps at the rail and
+both latch outputs low is no longer stable. The deadlock bench starts the
+core there (``.ic`` on both ramps at vdd and both latch outputs at ground,
+enable high, the qualifier stand-in high) and counts clock_raw rises from 1
+to 6 us. The plain NOR latch of the first cut gives 0 there and the new
+latch 6 at tt (``signoff sim signoff/festrimclock.toml deadlock --corner
+tt``, schematic).
+
+Repeated wake-ups
+-----------------
+
+Before the clear, both comparators pulsed at core start-up and left the
+latch in its forbidden state, and two wake-ups of one transient gave
+clock_ready after 2.75 or 3.34 us at tt. The wakeup bench's repeat run
+now holds two wake-ups 2 us apart in one transient and prints the
+difference of their ready delays as repeat_spread_ns (row wakeup_repeat,
+at most 50 ns).
+
+Counted start-up edges
+----------------------
+
+In the first wake-up runs the qualifier came out of clear at once and
+counted start-up glitches of clock_raw as clock cycles. The qualifier now
+leaves clear with power_good, and the latch cannot toggle before then.
+The wakeup bench counts short clock_raw phases that the qualifier sees
+while out of clear.
+
+Gate-level wake-up
+------------------
+
+The wakeup_gates bench (``festrimclock/wakeup_gates.py``) synthesises the
+qualifier into its run folder, simulates one wake-up of the whole macro
+with the kit's cell SPICE behind the header from a collapsed qualifier
+supply, and prints early_ready (clock_ready before power_good, or inside a
+clock_raw period more than 1% off the settled one) and runt_pulses (as in
+the wakeup bench). The locked wake-up rows keep the RTL in d_cosim.
+
+Results
+-------
+
+Schematic runs of ``signoff sim signoff/festrimclock.toml BENCH --corner
+CORNER`` at frequency code 61 (wakeup, wakeup_gates) and 51 (deadlock):
+
+======  =========  =====  ============  ===========  ========  =================  ============
+corner  ready      runts  first period  repeat       deadlock  gates: ready,      gates: early,
+        (us)              (%)           spread (ns)  periods   first period       runts
+======  =========  =====  ============  ===========  ========  =================  ============
+tt      3.595      0      -0.20         4.13         6         4.03 us, -0.06%    0, 0
+slow    4.538      0      +0.005        207.88       4         4.53 us, -0.12%    0, 0
+fast    2.952      0      -0.36         25.52        6         3.00 us, +0.12%    0, 0
+======  =========  =====  ============  ===========  ========  =================  ============
+
+The tt wakeup run used a 6 us repeat wake-up and an 11 us first run. At
+slow the settled period at code 61 is 1.32 us, which left three rises in
+the settled window and cut the second wake-up of the repeat run short, so
+the first run is now 13 us and each repeat wake-up 8.5 us. Slow and fast
+ran with those lengths. The gate-level runs at tt and fast held enable high for 10.5 us, the slow one for 13 us.
+
+Open: repeat spread at slow
+---------------------------
+
+At slow the second wake-up of one transient reaches clock_ready 208 ns
+sooner than the first, against 50 ns. Both start from the same latch
+state and power_good comes 0.42 us after enable in both. The difference is
+in the first half period, which lasts 1.48 us after the release in the
+first wake-up and 1.27 us in the second, against 0.66 us settled. V1, the
+follower gate and r_top all start from 0 V in both (supply deck with two
+wake-ups, probe run outside signoff), so the memory sits in another node
+of the loop, not yet found. The loop takes more than 1 us to settle from
+zero at slow, so holding the clear until the bias is up does not yet give
+the ramp its settled current. Holding the clear for about 1.5 us, or
+until a loop-settled signal, would remove the spread but would put ready
+near 5 us at slow at this frequency code.
+
+Gate-level count at slow
+------------------------
+
+An earlier gate-level run at slow, made while the comparator in the same
+tree was changing, gave clock_ready one clock_raw edge later than the RTL
+(5.82 us against 4.54 us). A supply-deck probe with two wake-ups from that
+time showed clock_ready rising at 4.24 us and falling at 4.83 us with
+enable and power_good high, on a clock_raw falling edge while vdd_logic
+dipped to 1.555 V. The bench now prints ready_drops for this case. The
+latest run at slow (4.53 us, no drop) does not show it, and its cause was
+not found, so the header (pfet_01v8_hvt, 4 um) and the cells' margins at
+ss, -40 C and 1.62 V remain to be checked.
 
 Bench structure
 ---------------
 
-The wakeup bench (``festrimclock/wakeup.py``) runs one long first wake-up
-and then branches from it. Every branch repeats the first run's deck up to
-its own enable fall, which is placed from the first run's clock_raw edges:
-a fall in a high phase, a fall in a low phase, two 100 ns lows with
-clock_ready high (one in each phase) followed by a final fall, a fall
-mid-count with a re-enable 700 ns later, and six falls from 3 ns
-before to 2 ns after one clock_raw rise, simulated with 0.1 ns steps around
-that edge. The cases are split into separate transients because of the
-start-up race above: a second wake-up inside the same transient can be half
-a period off, so a fall placed from the first wake-up's edges would land
-in the wrong phase.
+The wakeup bench runs one long first wake-up and then branches from it.
+Every branch repeats the first run's deck up to its own enable fall, which
+is placed from the first run's clock_raw edges: a fall in a high phase, a
+fall in a low phase, two 100 ns lows with clock_ready high (one in each
+phase) followed by a final fall, a fall mid-count with a re-enable 700 ns
+later, and six falls from 3 ns before to 2 ns after one clock_raw rise,
+simulated with 0.1 ns steps around that edge. The branches stay separate
+transients because even an extra breakpoint at 2 ns steps moves a later
+edge by a few ns.
