@@ -143,6 +143,12 @@ C {lab_pin.sym} 900 2070 0 1 {name=l90 sig_type=std_logic lab=out}
 C {lab_pin.sym} 860 2100 0 0 {name=l91 sig_type=std_logic lab=core_off}
 C {lab_pin.sym} 900 2130 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 2100 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 2100 0 0 {name=park_tail W=1 L=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1340 2070 0 1 {name=l200 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1300 2100 0 0 {name=l201 sig_type=std_logic lab=core_off}
+C {lab_pin.sym} 1340 2130 0 1 {name=l202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1340 2100 0 1 {name=l203 sig_type=std_logic lab=vss}
+T {holds the tail at ground while off, so every wake-up starts from one state} 1300 2150 0 0 0.2 0.2 {}
 T {pulls the mirror gate to vdd while off} 420 50 0 0 0.2 0.2 {}
 T {1 uA unit, 3 uA of tail} -20 350 0 0 0.2 0.2 {}
 T {1 uA unit, 3 uA of tail} 420 350 0 0 0.2 0.2 {}

@@ -168,6 +168,7 @@ foreach {name model w l s g d} {
     park_first   nfet_01v8 1 1 vss core_off first
     park_mirror  nfet_01v8 1 1 vss core_off mirror
     park_out     nfet_01v8 1 1 vss core_off out
+    park_tail    nfet_01v8 1 1 vss core_off tail
 } {
     set x [device $name $model $w $l $x nmos $s $g $d]
 }
