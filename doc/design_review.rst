@@ -126,7 +126,185 @@ Second review
        flip-flops can power up with clock_ready set.
      - serious
      - An always-on supply detector in the power switch holds the clear and
-       the output clamps (power_good) until about 330 ns after the switched
+       the output clamps (power_good) until about 0.5 us after the switched
        supply passes 0.7 V.
-     - supply and wakeup benches; a gate-level wake-up from a collapsed
-       supply is not built (open)
+     - supply and wakeup benches; the wakeup_gates bench, a wake-up of the
+       gate-level qualifier on the kit's cells from a collapsed supply
+       (rows gate_level_early_ready, gate_level_runt_pulses and
+       gate_level_ready_drops)
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read as netlists and waveforms, at the hot and
+cold crossings too, and the changed plan was read again by two fresh
+reviewers who worked cases with short runs of single devices and the
+comparator pair. Their findings are C1 to C25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The comparator's input drains sat on an NMOS diode near 0.8 V, so the
+       ramp-side device was in triode with the ramp low and loaded the ramp
+       with 78, 147 and 247 fC at -40, 27 and 125 C. The trimmed oscillator
+       drifted -12.3% at tt.
+     - serious
+     - Folded cascode with the input drains held near 0.1 V, body on the
+       tail. The charge is 18 to 38 fC (comparator note).
+     - drift at every corner (trim bench); ``benches/comparator_charge.py``
+   * - C2
+     - The V1-side device couples the tail's rise into V1, so the threshold
+       at the crossing sat 14 mV above the mean of V1 and moved 4.4 mV from
+       27 to 125 C.
+     - serious
+     - V1 is driven from a 72 kOhm string, about 19 kOhm at the V1 tap.
+     - threshold bench, row threshold_at_crossing (open, see
+       ``signoff/pending``)
+   * - C3
+     - The comparator delay was 19.6 ns at tt and 21.9 ns at slow, and at
+       fast it tripped early.
+     - serious
+     - The early trip is gone. The delay of the folded cascode is still
+       about 17 ns at tt.
+     - comparator_delay (open, attempts in the comparator note)
+   * - C4
+     - Trim step 2 extrapolated from taps 8 and 16 and clamped silently.
+     - serious
+     - A coarse scan, an extremum search and a bisection on the design
+       branch, with an error that names the corner.
+     - ``tests/test_trim.py``; trim bench at every corner
+   * - C5
+     - Power-down drew 8747 nA at fast, 125 C, mostly in the clock driver,
+       and the qualifier was not in the figure.
+     - serious
+     - Every PMOS with the supply across it in power-down is hvt, long or
+       stacked; the gate-level qualifier sits behind its hvt header in the
+       supply bench.
+     - powerdown_current at fast; per-block split in the power-down note
+   * - C6
+     - Comparator offset 1.98 mV, untrimmed sigma 1.11% and phase margin
+       63.8 deg were met by a hair on the schematic.
+     - minor
+     - Larger input pair (offset), nulling resistor of about 49 kOhm
+       (phase margin).
+     - comparator_offset_sigma, untrimmed_sigma, ota_phase_margin
+   * - C7
+     - pfet_01v8 at W 0.42, L 20 fails BSIM4's parameter check at ss, hidden
+       by ng_nomodcheck.
+     - minor
+     - Both weak pull-ups are W 0.5, L 20, which passes at every corner.
+     - crossings note (every bench rerun without ng_nomodcheck)
+   * - C8
+     - The comparator's output was a class-A stage.
+     - minor
+     - Two CMOS inverters drive the latch.
+     - comparator schematic
+   * - C9
+     - Both comparators fire at core start-up and the latch state depends on
+       history.
+     - minor
+     - The latch is held clear until power_good, after the bias is up, and
+       the floating nodes of the OTA and comparators are parked while off.
+     - wakeup bench, row wakeup_repeat (two wake-ups in one transient)
+   * - C10
+     - A capacitor on V1 or an RC for each threshold does not hold the
+       threshold at the crossing, and 10 pF slows V1's settling.
+     - serious
+     - No added decoupling; V1 from a stiffer string.
+     - threshold bench, rows threshold_at_crossing and v1_settling
+   * - C11
+     - At ff and 125 C a 0.25 V drain leaves the input device in triode.
+     - serious
+     - Input drains near 0.08 V at balance and 0.12 V with the ramp at
+       ground.
+     - comparator note, charge curve at ff (1.97 fC from the straight line)
+   * - C12
+     - Clearing gate_open with enable would cut a high phase into a runt.
+     - serious
+     - gate_open changes only on a falling edge of clock_raw or through the
+       supply detector.
+     - wakeup bench, runt_pulses
+   * - C13
+     - Every regular-Vt device with the supply across it in power-down
+       leaks, not only those in the always-on path.
+     - serious
+     - The rule covers every block.
+     - powerdown_current; the power-down note's table of off devices
+   * - C14
+     - A folded cascode within 20 uA caps the tail near 8 uA, which gives
+       about 22 ns of delay at ff.
+     - serious
+     - Sized from t_d = sqrt(2 C dV / (gm s)); the delay is still missed.
+     - comparator_delay (open)
+   * - C15
+     - The 10 fC rule for the change of charge fails at tt on the plan's own
+       data, and most of that change is linear.
+     - minor
+     - The rule is the residual from the straight line through 27 and 125 C,
+       at most 2 fC.
+     - comparator note
+   * - C16
+     - Bracketing between taps 0 and 31 assumes a monotonic response.
+     - minor
+     - Coarse scan and extremum search; the model will scan all 32 codes.
+     - ``tests/test_trim.py``
+   * - C17
+     - The plan's active-current figure did not match its block rows.
+     - minor
+     - Budget restated; the comparators take about 24 uA each.
+     - active_current
+   * - C18
+     - The first point's tap never brought the 125 C offset above -0.45%.
+     - serious
+     - A new resistor point (W 1, L 4 device in weak inversion, 181 kOhm
+       shunt) whose design branch spans about -4.9% to +3.5% at tt.
+     - tap response tables in the temperature compensation note; trim
+       bench at every corner
+   * - C19
+     - Both ramps at the rail with both latch outputs low was a stable state.
+     - serious
+     - Reset-dominant latch; the trim and oscillator benches start from
+       enable low.
+     - row dead_state_recovery (``benches/deadlock.sp``)
+   * - C20
+     - A source follower as threshold buffer moves the threshold by its Vgs.
+     - serious
+     - No follower; the thresholds are V1 itself, from a stiffer string.
+     - threshold bench
+   * - C21
+     - Comparators of 35 uA, a buffer and a doubled MIM overrun 100 uA.
+     - serious
+     - Comparators within 25 uA, no buffer, the string 11 uA more.
+     - active_current
+   * - C22
+     - The rest of the loop adds 0.7 to 1.0% of linear drift at 125 C.
+     - serious
+     - The tap cancels the linear part; the resistor's own departure from
+       the straight line is bounded instead.
+     - temperature compensation note; drift at every corner
+   * - C23
+     - The same 125 C target can be bracketed on both sides of the
+       extremum.
+     - serious
+     - The design branch is fixed (a higher tap raises the hot offset); the
+       trim brackets only there.
+     - ``tests/test_trim.py``; trim bench
+   * - C24
+     - The res_high_po head has its own TC.
+     - minor
+     - Every length includes the head at its width, and the centring offset
+       is taken from the simulated curve at each corner.
+     - ``benches/composite_taps.py``
+   * - C25
+     - Decoupling on a threshold buffer buys nothing at the crossing, and a
+       feedback buffer needs its own stability check.
+     - minor
+     - No buffer and no added decoupling.
+     - threshold bench

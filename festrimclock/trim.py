@@ -32,7 +32,7 @@ TAP_SCAN = (0, 8, 16, 24, 31)  # coarse scan of the hot offset: both ends and ev
 BRANCH_SLOPE = +1
 # Design constant per corner: f(125 C)/f(27 C) - 1 that centres the bow of the drift,
 # from the whole-circuit characterisation (doc/notes/temperature_compensation.rst).
-HOT_OFFSET_PCT = {"tt": 0.15, "slow": 0.25, "fast": -0.05}
+HOT_OFFSET_PCT = {"tt": 0.0, "slow": 0.05, "fast": -0.45}
 DRIFT_TEMPS = (-40.0, 27.0, 85.0, 125.0)
 DRIFT_VDDS = (1.62, 1.8, 1.98)
 
