@@ -9,7 +9,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES = tap_string bias ota composite_resistor ramp ramp_capacitor comparator sr_latch clock_driver power_switch
 GENERATED = cells/composite_resistor.sch cells/tap_string.sch
 NETLISTS = $(LEAVES:%=build/cells/%.spice)
-DRAWN = ota ramp_capacitor composite_resistor
+DRAWN = ota ramp_capacitor composite_resistor comparator
 LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

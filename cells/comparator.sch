@@ -135,11 +135,12 @@ C {lab_pin.sym} -20 1240 0 0 {name=l82 sig_type=std_logic lab=core_off}
 C {lab_pin.sym} 20 1210 0 1 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1240 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {opens the loads in power-down} -20 1290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 440 1240 0 0 {name=load_a W=0.5 L=120.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 1240 0 0 {name=load_a W=0.69 L=170.42 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 1270 0 1 {name=l85 sig_type=std_logic lab=load_top}
 C {lab_pin.sym} 440 1210 0 1 {name=l86 sig_type=std_logic lab=fold_a}
 C {lab_pin.sym} 420 1240 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 880 1240 0 0 {name=load_b W=0.5 L=120.0 model=res_high_po spiceprefix=X mult=1}
+T {0.69 um, the narrowest width the kit draws, and 170.42 um long for the same 80.9 kOhm} 420 1290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 880 1240 0 0 {name=load_b W=0.69 L=170.42 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 880 1270 0 1 {name=l88 sig_type=std_logic lab=load_top}
 C {lab_pin.sym} 880 1210 0 1 {name=l89 sig_type=std_logic lab=fold_b}
 C {lab_pin.sym} 860 1240 0 0 {name=l90 sig_type=std_logic lab=vss}
@@ -220,6 +221,32 @@ C {lab_pin.sym} 900 2110 0 1 {name=l143 sig_type=std_logic lab=second}
 C {lab_pin.sym} 860 2140 0 0 {name=l144 sig_type=std_logic lab=core_off}
 C {lab_pin.sym} 900 2170 0 1 {name=l145 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 2140 0 1 {name=l146 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2440 0 0 {name=park_tail W=0.42 L=0.15 nf=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2410 0 1 {name=l900 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -20 2440 0 0 {name=l901 sig_type=std_logic lab=core_off}
+C {lab_pin.sym} 20 2470 0 1 {name=l902 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2440 0 1 {name=l903 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 440 2440 0 0 {name=park_drain_a W=0.42 L=0.15 nf=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 2410 0 1 {name=l904 sig_type=std_logic lab=drain_a}
+C {lab_pin.sym} 420 2440 0 0 {name=l905 sig_type=std_logic lab=core_off}
+C {lab_pin.sym} 460 2470 0 1 {name=l906 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 460 2440 0 1 {name=l907 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 880 2440 0 0 {name=park_drain_b W=0.42 L=0.15 nf=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 2410 0 1 {name=l908 sig_type=std_logic lab=drain_b}
+C {lab_pin.sym} 860 2440 0 0 {name=l909 sig_type=std_logic lab=core_off}
+C {lab_pin.sym} 900 2470 0 1 {name=l910 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 2440 0 1 {name=l911 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 2440 0 0 {name=park_tail2 W=0.42 L=0.15 nf=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1340 2410 0 1 {name=l912 sig_type=std_logic lab=tail2}
+C {lab_pin.sym} 1300 2440 0 0 {name=l913 sig_type=std_logic lab=core_off}
+C {lab_pin.sym} 1340 2470 0 1 {name=l914 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1340 2440 0 1 {name=l915 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 2440 0 0 {name=park_replica W=0.42 L=0.15 nf=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 2410 0 1 {name=l916 sig_type=std_logic lab=replica}
+C {lab_pin.sym} 1740 2440 0 0 {name=l917 sig_type=std_logic lab=core_off}
+C {lab_pin.sym} 1780 2470 0 1 {name=l918 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1780 2440 0 1 {name=l919 sig_type=std_logic lab=vss}
+T {holds the nodes that would float while off at ground, so every wake-up starts from one state} -20 2490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 2140 0 0 {name=park_fold_a W=0.42 L=0.15 nf=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 2110 0 1 {name=l147 sig_type=std_logic lab=fold_a}
 C {lab_pin.sym} 1300 2140 0 0 {name=l148 sig_type=std_logic lab=core_off}
@@ -236,27 +263,3 @@ C {lab_pin.sym} 2180 2140 0 0 {name=l156 sig_type=std_logic lab=core_on}
 C {lab_pin.sym} 2220 2110 0 1 {name=l157 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2220 2140 0 1 {name=l158 sig_type=std_logic lab=vdd}
 T {hvt, supply across it while active} 2180 2190 0 0 0.2 0.2 {}
-C {capa.sym} 2640 2140 0 0 {name=cw_tail m=1 value=3f}
-C {lab_pin.sym} 2640 2110 0 1 {name=l159 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2640 2170 0 1 {name=l160 sig_type=std_logic lab=vss}
-C {capa.sym} 3080 2140 0 0 {name=cw_drain_a m=1 value=3f}
-C {lab_pin.sym} 3080 2110 0 1 {name=l161 sig_type=std_logic lab=drain_a}
-C {lab_pin.sym} 3080 2170 0 1 {name=l162 sig_type=std_logic lab=vss}
-C {capa.sym} 0 2440 0 0 {name=cw_drain_b m=1 value=3f}
-C {lab_pin.sym} 0 2410 0 1 {name=l163 sig_type=std_logic lab=drain_b}
-C {lab_pin.sym} 0 2470 0 1 {name=l164 sig_type=std_logic lab=vss}
-C {capa.sym} 440 2440 0 0 {name=cw_fold_a m=1 value=3f}
-C {lab_pin.sym} 440 2410 0 1 {name=l165 sig_type=std_logic lab=fold_a}
-C {lab_pin.sym} 440 2470 0 1 {name=l166 sig_type=std_logic lab=vss}
-C {capa.sym} 880 2440 0 0 {name=cw_fold_b m=1 value=3f}
-C {lab_pin.sym} 880 2410 0 1 {name=l167 sig_type=std_logic lab=fold_b}
-C {lab_pin.sym} 880 2470 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {capa.sym} 1320 2440 0 0 {name=cw_second m=1 value=2f}
-C {lab_pin.sym} 1320 2410 0 1 {name=l169 sig_type=std_logic lab=second}
-C {lab_pin.sym} 1320 2470 0 1 {name=l170 sig_type=std_logic lab=vss}
-C {capa.sym} 1760 2440 0 0 {name=cw_third m=1 value=2f}
-C {lab_pin.sym} 1760 2410 0 1 {name=l171 sig_type=std_logic lab=third}
-C {lab_pin.sym} 1760 2470 0 1 {name=l172 sig_type=std_logic lab=vss}
-C {capa.sym} 2200 2440 0 0 {name=cw_out m=1 value=3f}
-C {lab_pin.sym} 2200 2410 0 1 {name=l173 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2200 2470 0 1 {name=l174 sig_type=std_logic lab=vss}

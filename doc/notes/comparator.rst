@@ -193,3 +193,59 @@ The design kept has the loads and the second stage of attempt 1 scaled up
 pair, sinks and cascodes that the offset needs. The next step is a second
 stage that swings less (a clamp on ``second`` referred to the trip of the
 third stage) and more current in the second stage within the 25 uA line.
+
+Layout
+------
+
+``layout/comparator.tcl`` draws the block with the kit's generators
+(``make layout``, plot in ``doc/plots/layout_comparator.png``). The PMOS
+devices and the fold loads sit in a row above one channel of metal3
+tracks, and the NMOS devices in a row below a second channel, one track a
+net in each. A net that both rows use is joined between its two tracks by
+a metal2 link placed near its devices. The tracks are ordered so that the
+fold nodes, the input drains and the nodes of the second stage and the
+inverters are not neighbours.
+
+The matched devices are split into fingers that share one guard ring, in
+the order a b b a a b b a, with a dummy at each end whose terminals are all
+on the body net:
+
+==========  ===============  ===========================
+devices     fingers a side   body and dummies
+==========  ===============  ===========================
+input pair  8 of W 12, L 2   well on ``tail``
+sinks       4 of W 16, L 4   ``vss``
+cascodes    4 of W 6, L 1    ``vss``
+==========  ===============  ===========================
+
+The schematic keeps one device a side, since LVS merges the parallel
+fingers. For the layout the fold loads became res_high_po of W 0.69, the
+narrowest width that the kit draws, with L 170.42 for the same 80.9 kOhm
+at tt. Each is a snake of 9 segments of 18.99 um, which Magic extracts as
+L 170.43. The wire-load estimates were removed, because the extraction
+carries the real wiring. On the schematic the macro's comparator bench
+then gives 16.13 ns and -0.66 mV at tt, against 17.07 ns and -0.66 mV
+before (``signoff sim signoff/festrimclock.toml comparator --corner tt
+--schematic``).
+
+``signoff/comparator.toml`` signs the block off alone with
+``benches/comparator_alone.sp``, where inn comes through 20 kOhm and 1 pF,
+ibias is a 1.1 uA sink and out drives one minimum inverter. Figures of
+``signoff run signoff/comparator.toml`` on the extracted layout:
+
+=====================  ======  ======  ======  ==============
+figure                 tt      slow    fast    limit
+=====================  ======  ======  ======  ==============
+delay [ns]             24.50   26.76   26.62   at most 10
+offset sigma [mV]      1.89                    at most 2.0
+=====================  ======  ======  ======  ==============
+
+The same bench gives 15.65 ns at tt on the schematic, so the wiring adds
+about 9 ns. Most of it is the capacitance of the fold nodes (about 10 fF
+each to vss and 6 fF to ``cascode_gate``) and of the input drains (more than
+50 fF each), whose tracks span the finger rows. The offset sigma of the
+extracted layout is also higher than the schematic's 1.39 mV in the macro
+bench, which leaves little margin to 2 mV. DRC (KLayout and Magic) is
+clean, LVS matches, and the planted fault
+``tests/faults/comparator_pair_contact.patch`` (one input finger's drain
+via left out) is caught by LVS.
