@@ -1,12 +1,62 @@
-Tap string top switch
-=====================
+Tap string
+==========
 
-The tap string divides vref (1.2 V) down to V1 through a top pfet switch,
-and a 32-way selector picks the gate tap (``cells/tap_string.py``, which
-writes ``cells/tap_string.sch``). With a regular pfet_01v8 at the top, the slow
-corner gave V1 = 0.385 V in place of about 0.5 V: the switch's threshold at
-ss took a large share of the divided voltage, so the OTA loop worked at a
-low common mode and lost margin.
+The tap string divides vref (1.2 V) into 144 equal res_high_po units
+(``cells/tap_string.py``, which writes ``cells/tap_string.sch``). V1 is unit
+60 (0.5 V), and a 32-way NMOS selector picks the gate tap of the composite
+resistor from units 54 to 85 (0.450 to 0.708 V). Every tap is a ratio of
+vref. A pfet_01v8_lvt at the top and an nfet_01v8 at the bottom cut the
+string in power-down.
 
-The top switch is now a pfet_01v8_lvt. With it the ota bench at ss gives
-74.6 degrees of phase margin (schematic).
+Top switch
+----------
+
+With a regular pfet_01v8 at the top, the slow corner gave V1 = 0.385 V in
+place of about 0.5 V, because the switch's threshold at ss took a large share
+of the divided voltage. The top switch is a pfet_01v8_lvt of W 40, L 0.5.
+
+Threshold at the crossing
+-------------------------
+
+V1 is the OTA's reference and the threshold of both comparators. While a
+ramp rises, its comparator's V1-side input pushes a steady current into V1
+(about 370 nA with the folded-cascode comparator), and the reset pulls that
+charge out again. The OTA holds the resistor at the mean of V1, while the
+period is set by V1 at the moment of the crossing, so their difference must
+not move with temperature or supply.
+
+The string is 72 kOhm (units of w 2, l 2.09), about 15 uA from vref, so V1 is
+driven from about 19 kOhm (19.1 kOhm at tt and 27 C, an operating point of
+the string alone). The threshold bench (``festrimclock/threshold.py``) runs
+the core at codes 64 and 20 at -40, 27 and 125 C and 1.62, 1.8 and 1.98 V,
+and reads V1 at each rising crossing of a ramp against the mean of V1 over
+the same cycles. ``signoff sim signoff/festrimclock.toml threshold
+--corner tt,slow,fast`` on the schematic of every block gave:
+
+======  =====================  ===============  ====================
+corner  threshold above mean   change           V1 at 1.5 us, worst
+======  =====================  ===============  ====================
+tt      4.93 to 6.15 mV        1.21 mV          0.76%
+slow    4.15 to 5.08 mV        0.93 mV          0.69%
+fast    5.78 to 7.25 mV        1.47 mV          0.04%
+======  =====================  ===============  ====================
+
+The change is nearly linear in temperature, and the supply moves it by less
+than 0.04 mV. It misses the 1 mV row at tt and fast. Three ways were tried:
+
+1. 10 pF on V1 of the first cut: about 8 mV of swing was left, and V1 took
+   5 to 6 us to settle.
+2. A 50 kOhm and 1.5 pF RC for each threshold on the first cut: the small
+   threshold node swung 50 mV and the threshold at the crossing still moved
+   3.75 mV from 27 to 125 C.
+3. The 72 kOhm string: the figures above.
+
+A stiffer string costs 15 uA more for each halving of the impedance, which
+the current budget can't take beside two comparators of 24 uA. The linear
+part of the change is taken out by the tap trim with the rest of the loop, so
+the drift rows are met. The row stays in ``signoff/pending``.
+
+The worst V1 settling figures come from runs where the oscillator had not
+yet started 1.5 us after enable (tt at -40 C and 1.98 V, slow): V1 then sits
+at its undisturbed value, about 2% above its running mean, because the
+comparators' pushes and pulls do not balance over a cycle.

@@ -34,7 +34,7 @@ its weight.
    * - shunt
      - 181 kOhm in 8 segments of l 97.2
    * - unit resistor
-     - 9870 Ohm (l 41.86), R_lsb 1234 Ohm
+     - 10150 Ohm (l 43.08), R_lsb 1269 Ohm
    * - fixed units
      - 2.25 (two in series, then four in parallel)
    * - order from r_top
@@ -70,13 +70,13 @@ the steps between single codes. Those are read by
 
 .. code-block:: sh
 
-   python3 benches/composite_taps.py --folder build/work/resistor_layout/taps3
+   python3 benches/composite_taps.py --folder build/work/taps
    signoff run signoff/composite_resistor.toml -j 2
 
 Results
 -------
 
-The tables below come from the schematic (run ``taps3`` above). A star marks
+The tables below come from the schematic (``python3 benches/composite_taps.py --folder build/work/taps``). A star marks
 the design branch. The departure is the -40 C offset less the straight line
 through the 27 and 125 C values.
 
@@ -88,26 +88,61 @@ through the 27 and 125 C values.
      - target +1.5% at tap
      - -40 C from line there
    * - tt
-     - -4.92 to +3.48% (taps 0 to 28)
-     - 20.33
+     - -4.92 to +3.47% (taps 0 to 28)
+     - 20.34
      - +0.08%
    * - ss, res high
-     - -5.18 to +4.17% (taps 0 to 31)
-     - 21.70
+     - -5.19 to +4.16% (taps 0 to 31)
+     - 21.71
      - +0.30%
    * - ff, res low
      - -4.67 to +2.43% (taps 0 to 25)
-     - 19.79
+     - 19.82
      - -0.31%
 
 One tap moves the 125 C offset by 0.36% to 0.47% near the target and the
 -40 C departure by at most 0.20%. At the code for 200 kOhm at tt (code 4) the
-departure at the target is +0.09% (tt), +0.31% (ss) and -0.24% (ff), and at the
-code for 325 kOhm (code 114) it is 0.00%, +0.21% and -0.38%.
+departure at the target is +0.09% (tt), +0.31% (ss) and -0.24% (ff), and at
+code 110 it is 0.00%, +0.21% and -0.39%.
 
 Tap response, tt (1.8 V)
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
+=====  =========  ====  =========  =========  =============
+tap    vgate (V)  code  -40 C (%)  125 C (%)  from line (%)
+=====  =========  ====  =========  =========  =============
+0*     0.4500     34    +2.92      -4.92      -0.44
+1*     0.4583     34    +2.89      -4.80      -0.39
+2*     0.4667     34    +2.85      -4.66      -0.33
+3*     0.4750     34    +2.81      -4.50      -0.27
+4*     0.4833     34    +2.76      -4.32      -0.20
+5*     0.4917     34    +2.69      -4.12      -0.13
+6*     0.5000     34    +2.62      -3.90      -0.05
+7*     0.5083     35    +2.52      -3.65      +0.03
+8*     0.5167     35    +2.42      -3.38      +0.11
+9*     0.5250     35    +2.30      -3.08      +0.19
+10*    0.5333     36    +2.15      -2.76      +0.26
+11*    0.5417     36    +1.98      -2.41      +0.33
+12*    0.5500     37    +1.79      -2.04      +0.39
+13*    0.5583     37    +1.57      -1.65      +0.44
+14*    0.5667     38    +1.32      -1.24      +0.47
+15*    0.5750     39    +1.03      -0.81      +0.48
+16*    0.5833     40    +0.72      -0.38      +0.47
+17*    0.5917     41    +0.38      +0.06      +0.43
+18*    0.6000     43    +0.01      +0.51      +0.36
+19*    0.6083     44    -0.38      +0.94      +0.26
+20*    0.6167     46    -0.80      +1.36      +0.13
+21*    0.6250     48    -1.23      +1.77      -0.02
+22*    0.6333     50    -1.66      +2.14      -0.20
+23*    0.6417     53    -2.09      +2.49      -0.39
+24*    0.6500     56    -2.52      +2.79      -0.61
+25*    0.6583     59    -2.94      +3.05      -0.85
+26*    0.6667     62    -3.33      +3.26      -1.10
+27*    0.6750     66    -3.69      +3.41      -1.36
+28*    0.6833     70    -4.01      +3.47      -1.63
+29     0.6917     74    -4.28      +3.44      -1.93
+30     0.7000     78    -4.50      +3.28      -2.26
+31     0.7083     83    -4.67      +2.94      -2.66
 =====  =========  ====  =========  =========  =============
 tap    vgate (V)  code  -40 C (%)  125 C (%)  from line (%)
 =====  =========  ====  =========  =========  =============
@@ -151,6 +186,41 @@ Tap response, ss, res high (1.62 V)
 =====  =========  ====  =========  =========  =============
 tap    vgate (V)  code  -40 C (%)  125 C (%)  from line (%)
 =====  =========  ====  =========  =========  =============
+0*     0.4500     9     +3.07      -5.19      -0.48
+1*     0.4583     9     +3.04      -5.09      -0.43
+2*     0.4667     9     +3.02      -4.97      -0.38
+3*     0.4750     9     +2.98      -4.85      -0.33
+4*     0.4833     9     +2.94      -4.70      -0.27
+5*     0.4917     9     +2.90      -4.54      -0.20
+6*     0.5000     9     +2.84      -4.35      -0.13
+7*     0.5083     10    +2.77      -4.14      -0.06
+8*     0.5167     10    +2.70      -3.91      +0.02
+9*     0.5250     10    +2.60      -3.66      +0.10
+10*    0.5333     10    +2.50      -3.38      +0.19
+11*    0.5417     11    +2.37      -3.06      +0.27
+12*    0.5500     11    +2.22      -2.73      +0.35
+13*    0.5583     11    +2.05      -2.37      +0.43
+14*    0.5667     12    +1.85      -1.98      +0.49
+15*    0.5750     12    +1.62      -1.57      +0.55
+16*    0.5833     13    +1.36      -1.14      +0.58
+17*    0.5917     14    +1.07      -0.69      +0.60
+18*    0.6000     15    +0.74      -0.22      +0.59
+19*    0.6083     16    +0.39      +0.24      +0.55
+20*    0.6167     17    +0.00      +0.71      +0.49
+21*    0.6250     19    -0.41      +1.18      +0.39
+22*    0.6333     21    -0.85      +1.63      +0.27
+23*    0.6417     22    -1.30      +2.06      +0.12
+24*    0.6500     25    -1.76      +2.47      -0.06
+25*    0.6583     27    -2.21      +2.85      -0.27
+26*    0.6667     30    -2.67      +3.19      -0.48
+27*    0.6750     33    -3.11      +3.49      -0.72
+28*    0.6833     36    -3.52      +3.75      -0.96
+29*    0.6917     39    -3.90      +3.95      -1.20
+30*    0.7000     43    -4.25      +4.09      -1.45
+31*    0.7083     47    -4.55      +4.16      -1.71
+=====  =========  ====  =========  =========  =============
+tap    vgate (V)  code  -40 C (%)  125 C (%)  from line (%)
+=====  =========  ====  =========  =========  =============
 0*     0.4500     10    +3.06      -5.18      -0.48
 1*     0.4583     10    +3.04      -5.08      -0.44
 2*     0.4667     10    +3.01      -4.97      -0.39
@@ -188,6 +258,41 @@ tap    vgate (V)  code  -40 C (%)  125 C (%)  from line (%)
 Tap response, ff, res low (1.98 V)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
+=====  =========  ====  =========  =========  =============
+tap    vgate (V)  code  -40 C (%)  125 C (%)  from line (%)
+=====  =========  ====  =========  =========  =============
+0*     0.4500     67    +2.81      -4.67      -0.38
+1*     0.4583     67    +2.77      -4.52      -0.32
+2*     0.4667     67    +2.72      -4.36      -0.26
+3*     0.4750     68    +2.66      -4.17      -0.19
+4*     0.4833     68    +2.58      -3.96      -0.12
+5*     0.4917     68    +2.50      -3.73      -0.05
+6*     0.5000     68    +2.40      -3.48      +0.02
+7*     0.5083     69    +2.28      -3.20      +0.09
+8*     0.5167     69    +2.15      -2.90      +0.16
+9*     0.5250     70    +1.99      -2.58      +0.22
+10*    0.5333     70    +1.81      -2.24      +0.28
+11*    0.5417     71    +1.60      -1.87      +0.32
+12*    0.5500     72    +1.36      -1.49      +0.34
+13*    0.5583     73    +1.10      -1.10      +0.34
+14*    0.5667     74    +0.81      -0.70      +0.32
+15*    0.5750     75    +0.49      -0.30      +0.28
+16*    0.5833     77    +0.14      +0.10      +0.21
+17*    0.5917     79    -0.23      +0.50      +0.11
+18*    0.6000     81    -0.61      +0.87      -0.02
+19*    0.6083     83    -1.01      +1.23      -0.17
+20*    0.6167     85    -1.41      +1.56      -0.34
+21*    0.6250     88    -1.81      +1.85      -0.54
+22*    0.6333     91    -2.20      +2.10      -0.77
+23*    0.6417     94    -2.58      +2.29      -1.02
+24*    0.6500     98    -2.93      +2.40      -1.29
+25*    0.6583     101   -3.25      +2.43      -1.59
+26     0.6667     106   -3.53      +2.32      -1.95
+27     0.6750     110   -3.76      +2.07      -2.35
+28     0.6833     114   -3.94      +1.68      -2.79
+29     0.6917     119   -4.03      +1.09      -3.29
+30     0.7000     124   -4.03      +0.37      -3.78
+31     0.7083     127   -3.93      -0.35      -4.17
 =====  =========  ====  =========  =========  =============
 tap    vgate (V)  code  -40 C (%)  125 C (%)  from line (%)
 =====  =========  ====  =========  =========  =============
@@ -237,23 +342,26 @@ code):
      - range
      - largest step
    * - tt
-     - 195.7 kOhm (0.783)
-     - 339.8 kOhm (1.359)
-     - 26.93%
-     - 0.581%
+     - 196.2 kOhm (0.785)
+     - 344.7 kOhm (1.379)
+     - 27.44%
+     - 0.596%
    * - ss, res high
-     - 222.5 kOhm
-     - 383.3 kOhm
-     - 26.54%
-     - 0.570%
+     - 223.2 kOhm
+     - 388.7 kOhm
+     - 27.05%
+     - 0.586%
    * - ff, res low
-     - 165.0 kOhm
-     - 287.7 kOhm
-     - 27.10%
-     - 0.585%
+     - 165.5 kOhm
+     - 291.7 kOhm
+     - 27.61%
+     - 0.600%
 
-Code 127 gives 1.359 of nominal at tt against the 1.318 that the fast corner
-needs. The unit switch reads 276 Ohm at ff and 125 C with its source at
+The unit was raised from 9870 to 10150 Ohm after the first whole-circuit
+trims, so that the step at code 0 sits just under 0.6% and the range ratio
+reaches 1.76, because the slow and fast corners lie a factor of 1.68 apart in
+frequency at one code and the fixed part of the period takes some of the
+ratio. The unit switch reads 276 Ohm at ff and 125 C with its source at
 0.45 V, so r = 0.028 R_lsb. Its off drain current at 125 C is 45 pA with
 30 mV across it, so the 29 switches give 1.31 nA at code 127, inside the 2 nA
 budget. The bench reads the drain terminal only, so the source junction's
@@ -276,7 +384,7 @@ straight and joined in series by metal1 at alternate ends.
 The trim rows are judged on the extracted netlist with r_top held at 0.5 V by
 an ideal source and vgate at 0.6 V through 1 kOhm
 (``signoff run signoff/composite_resistor.toml``, zero DRC errors, LVS
-match with 87 devices, 702 fF of wiring):
+match with 87 devices):
 
 .. list-table::
    :header-rows: 1
@@ -288,25 +396,25 @@ match with 87 devices, 702 fF of wiring):
      - fast
    * - trim_range
      - at least 25%
-     - 26.91%
-     - 26.63%
-     - 26.98%
+     - 27.42%
+     - 27.15%
+     - 27.49%
    * - trim_step
      - at most 0.6%
-     - 0.581%
-     - 0.575%
-     - 0.580%
+     - 0.596%
+     - 0.590%
+     - 0.595%
    * - trim_monotonic
      - at least 0
-     - 0.285%
-     - 0.102%
-     - 0.339%
+     - 0.293%
+     - 0.111%
+     - 0.344%
 
 The largest step is code 0 to 1 at every corner. The smallest is the 63 to 64
 carry, shortened on purpose (see the attempts). Mismatch was not simulated.
 At 2.06% / sqrt(w l) a unit has a sigma of 0.27%, so the carry, which sets
 bit 6 against bits 0 to 5, has a sigma of about 117 Ohm at the slow corner.
-Its 0.10% there is about 315 Ohm, near 2.7 sigma, so a few parts in a thousand
+Its 0.11% there is about 330 Ohm, near 2.7 sigma, so a few parts in a thousand
 may show a reversal at that carry.
 
 .. image:: ../plots/layout_composite_resistor.png
@@ -321,6 +429,23 @@ sits at 500.0 mV, the cell reads 252.15, 250.12 and 246.75 kOhm at -40, 27
 and 125 C, and the copy is 1.9855, 2.0021 and 2.0312 uA, that is -0.83% and
 +1.45% from 27 C. The -40 C copy lies 0.16% above the straight line, as the
 tap table gives.
+
+Supply
+------
+
+The trimmed oscillator moves about -0.9% and +0.6% from 1.8 V at 1.62 and
+1.98 V at the slow corner (trim bench, schematic), against the plan's 0.3%
+for the supply. We read the loop alone to find the block: tap string, bias,
+OTA, composite resistor and ramp cell at ss, res high, -40 C, code 8, with
+ramp A held at 0.25 V (an own deck under build/, schematic). The copy into
+the ramp is 2.0716, 2.0866 and 2.0934 uA at 1.62, 1.8 and 1.98 V, that is
+-0.72% and +0.33%, while r_top stays within 0.3 mV of V1. Cascodes of L 2 and
+L 3 in the mirror left the figures unchanged (-0.71%, +0.32%). The cause is
+the unit switches: at a low code nearly every switch is on, and their gates
+are driven from vdd, so their share of R falls as the supply rises. The
+drift still meets its limit at every corner, so the switches stay as they
+are. Driving their gates from a rail that does not follow vdd, or lvt
+switches with a larger overdrive, would take this out.
 
 Attempts
 --------
