@@ -14,7 +14,7 @@ LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup cells layout crossings trim-mismatch check-generated trim test qualifier qualifier-gates qualifier-test signoff
+.PHONY: all setup cells layout layout-pictures crossings trim-mismatch check-generated trim test qualifier qualifier-gates qualifier-test signoff
 
 all: cells layout qualifier
 
@@ -109,3 +109,9 @@ crossings: setup cells layout qualifier
 
 trim-mismatch: setup cells layout qualifier
 	$(SIGNOFF) sim sweeps/mismatch.toml trim --corner tt --samples 5 --out build/mismatch -j 4
+
+# LAYOUT PICTURES (committed under doc/plots; KLayout's Python module is needed)
+PICTURE_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout-pictures: layout
+	for cell in $(DRAWN); do $(PICTURE_PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; done

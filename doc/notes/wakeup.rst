@@ -95,18 +95,34 @@ ran with those lengths. The gate-level runs at tt and fast held enable high for 
 Open: repeat spread at slow
 ---------------------------
 
-At slow the second wake-up of one transient reaches clock_ready 208 ns
-sooner than the first, against 50 ns. Both start from the same latch
-state and power_good comes 0.42 us after enable in both. The difference is
-in the first half period, which lasts 1.48 us after the release in the
-first wake-up and 1.27 us in the second, against 0.66 us settled. V1, the
-follower gate and r_top all start from 0 V in both (supply deck with two
-wake-ups, probe run outside signoff), so the memory sits in another node
-of the loop, not yet found. The loop takes more than 1 us to settle from
-zero at slow, so holding the clear until the bias is up does not yet give
-the ramp its settled current. Holding the clear for about 1.5 us, or
-until a loop-settled signal, would remove the spread but would put ready
-near 5 us at slow at this frequency code.
+At slow the second wake-up of one transient reached clock_ready 208 ns
+sooner than the first, against 50 ns. Both start from the same latch state,
+and power_good comes 0.42 us after enable in both. The difference is in the
+first half period, which lasted 1.48 us after the release in the first
+wake-up and 1.27 us in the second, against 0.66 us settled.
+
+We found the memory with a probe of the core alone (the trim bench's
+circuit with two enable pulses, 2 us apart, at ss, -40 C and 1.62 V, every
+node saved, an own deck under build/). Between the two starts the
+comparators' tails moved from 0.97 to 0.41 V, their input drains and second
+tails sat at -0.2 to -0.3 V, and the OTA's tail moved from 0.26 to 0.53 V:
+these nodes float while the core is off and keep whatever charge the last
+stop left. With those nodes held at ground by diagnostic switches the two
+first clock_raw edges came 1167.6 and 1167.8 ns after enable.
+
+Attempts:
+
+1. Latch clear until power_good, about 0.33 us and then 0.5 us after the
+   switched supply: 208 ns at slow.
+2. Both ramps held at ground during the clear as well: no change.
+3. The floating nodes parked at ground while off (the OTA's tail, and the
+   comparators' tail, input drains, second tail and replica), kept in the
+   cells: 74.4 ns at slow, 3.1 ns at tt and 2.9 ns at fast (``signoff run``,
+   core blocks extracted).
+
+The rest at slow comes from nodes not yet found in the whole macro with the
+qualifier, because the core alone no longer shows it. The row stays in
+``signoff/pending``.
 
 Gate-level count at slow
 ------------------------
