@@ -27,7 +27,7 @@ not move with temperature or supply.
 
 The string is 72 kOhm (units of w 2, l 2.09), about 15 uA from vref, so V1 is
 driven from about 19 kOhm (19.1 kOhm at tt and 27 C, an operating point of
-the string alone). The threshold bench (``festrimclock/threshold.py``) runs
+the string alone). V1 carries 5 pF of MIM, a time constant of about 95 ns. The threshold bench (``festrimclock/threshold.py``) runs
 the core at codes 64 and 20 at -40, 27 and 125 C and 1.62, 1.8 and 1.98 V,
 and reads V1 at each rising crossing of a ramp against the mean of V1 over
 the same cycles. ``signoff sim signoff/festrimclock.toml threshold
@@ -55,6 +55,18 @@ A stiffer string costs 15 uA more for each halving of the impedance, which
 the current budget can't take beside two comparators of 24 uA. The linear
 part of the change is taken out by the tap trim with the rest of the loop, so
 the drift rows are met. The row stays in ``signoff/pending``.
+
+Kick at the reset
+-----------------
+
+With 1 pF on V1, each ramp reset pulled V1 down by about 60 mV. In the
+mismatch sweep through the trim (``make trim-mismatch``), seed 4 at -40 C
+and 1.98 V gave one extra clock edge: 11 ns after comparator B reset ramp B,
+the latch flipped back with no set edge visible at the 2 ns sampling, so the
+kick on the shared V1 had tripped comparator A for a moment. Rerunning that
+point's deck with 5 pF (w 50, l 50) on V1 gave four regular periods (991.5
+to 992.9 ns) and a kick of 23 mV, and 9.8 pF gave 13 mV. The 5 pF version is
+kept. The threshold figures above were taken with 1 pF.
 
 The worst V1 settling figures come from runs where the oscillator had not
 yet started 1.5 us after enable (tt at -40 C and 1.98 V, slow): V1 then sits
