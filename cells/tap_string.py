@@ -42,7 +42,7 @@ def netlist():
     lines += [
         "",
         "* V1 TAP",
-        "xcv1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ 5 pF: a ramp reset kicks V1 by about 20 mV, not 60, and can no longer trip the other comparator",
+        "xcv1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ 5 pF: a ramp reset kicks V1 by about 20 mV, not 60",
         mos("park_v1", "v1", "core_off", "vss", "vss", "nfet_01v8", 1, 0.5, "parks V1 in power-down"),
         "",
         "* TAP SELECT (NMOS tree, the taps sit below 0.71 V)",

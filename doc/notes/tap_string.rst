@@ -66,7 +66,10 @@ the latch flipped back with no set edge visible at the 2 ns sampling, so the
 kick on the shared V1 had tripped comparator A for a moment. Rerunning that
 point's deck with 5 pF (w 50, l 50) on V1 gave four regular periods (991.5
 to 992.9 ns) and a kick of 23 mV, and 9.8 pF gave 13 mV. The 5 pF version is
-kept. The threshold figures above were taken with 1 pF.
+kept, although the mismatch sweep later found the same fault at another
+seed with 5 pF (see the mismatch note). The threshold figures above were
+taken with 1 pF; with 5 pF the whole ``signoff run`` gave 0.90, 0.72 and
+1.04 mV of change at tt, slow and fast.
 
 The worst V1 settling figures come from runs where the oscillator had not
 yet started 1.5 us after enable (tt at -40 C and 1.98 V, slow): V1 then sits
