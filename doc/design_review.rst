@@ -217,7 +217,8 @@ comparator pair. Their findings are C1 to C25.
      - A capacitor on V1 or an RC for each threshold does not hold the
        threshold at the crossing, and 10 pF slows V1's settling.
      - serious
-     - No added decoupling; V1 from a stiffer string.
+     - V1 from a stiffer string (about 19 kOhm), with 5 pF that keeps a
+       ramp reset's kick near 20 mV and settles in about 95 ns.
      - threshold bench, rows threshold_at_crossing and v1_settling
    * - C11
      - At ff and 125 C a 0.25 V drain leaves the input device in triode.
@@ -306,5 +307,6 @@ comparator pair. Their findings are C1 to C25.
      - Decoupling on a threshold buffer buys nothing at the crossing, and a
        feedback buffer needs its own stability check.
      - minor
-     - No buffer and no added decoupling.
-     - threshold bench
+     - No buffer; the 5 pF on V1 is sized from the kick that one comparator
+       sees from the other, not from the threshold.
+     - threshold bench; mismatch sweep through the trim
