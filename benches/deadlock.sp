@@ -39,7 +39,7 @@ cload clock_out 0 0.5p
 
 .control
 save v(clock_raw) v(xdut.ramp_a) v(xdut.ramp_b) v(power_good)
-tran 2n 6u
+tran 2n 6u 0 1n
 meas tran good_at_start find v(power_good) at=0
 meas tran ramp_a_start find v(xdut.ramp_a) at=0
 meas tran ramp_b_start find v(xdut.ramp_b) at=0

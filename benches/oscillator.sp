@@ -38,7 +38,7 @@ cload clock_out 0 0.5p
 
 .control
 save v(clock_out)
-tran 2n 10u
+tran 2n 10u 0 1n
 $ four whole periods from the third rising edge after the gate opens
 meas tran rise_first when v(clock_out)=$&half rise=3
 meas tran rise_last when v(clock_out)=$&half rise=7

@@ -34,7 +34,7 @@ cready clock_ready 0 50f
 
 .control
 save i(vsupply) i(vreference) v(clock_ready) v(clock_out) v(xdut.vdd_logic)
-tran 2n 14u
+tran 2n 14u 0 1n
 let current = -i(vsupply) - i(vreference)
 
 $ running once clock_ready is up, and off after the last phase and the qualifier supply have gone

@@ -307,6 +307,6 @@ comparator pair. Their findings are C1 to C25.
      - Decoupling on a threshold buffer buys nothing at the crossing, and a
        feedback buffer needs its own stability check.
      - minor
-     - No buffer; the 5 pF on V1 is sized from the kick that one comparator
-       sees from the other, not from the threshold.
+     - No buffer; the 5 pF on V1 is sized from the kick of a ramp reset,
+       not from the threshold.
      - threshold bench; mismatch sweep through the trim

@@ -270,7 +270,7 @@ def bench_circuit(point, probes=("v(clock_out)",), stop="8u", waves="clock_out.t
         "cload clock_out 0 0.5p",
         ".control",
         "save " + " ".join(probes),
-        f"tran 2n {stop}",
+        f"tran 2n {stop} 0 1n",
         f"wrdata {waves} " + " ".join(probes),
         ".endc",
         ".end",

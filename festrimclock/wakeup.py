@@ -112,7 +112,7 @@ def deck(run, header, netlist):
         *([run.fine_steps()] if run.window else []),
         ".control",
         "save " + " ".join(PROBES),
-        f"tran 2n {run.stop:.12g}",
+        f"tran 2n {run.stop:.12g} 0 1n",
         "wrdata waves.txt " + " ".join(PROBES),
         ".endc",
         ".end",

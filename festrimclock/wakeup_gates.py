@@ -58,7 +58,7 @@ def deck(run, header, netlist):
         ".ic v(xdut.vdd_logic)=0",
         ".control",
         "save " + " ".join(PROBES),
-        f"tran 2n {run.stop:.12g}",
+        f"tran 2n {run.stop:.12g} 0 1n",
         "wrdata waves.txt " + " ".join(PROBES),
         ".endc",
         ".end",

@@ -38,15 +38,12 @@ Every seed that finished trims within 0.2% and drifts less than 1.6%.
 Failures
 --------
 
-Both failures are the same fault. In one drift point of the seed (seed 4 at
--40 C and 1.98 V in the first run, seed 3 at 125 C and 1.62 V in the second)
-one clock_out period is cut in two: the latch is reset by comparator B, and
-about 10 ns later, as the reset input falls, it flips back with no set edge
-seen at the bench's 2 ns sampling. The trim's period extraction rejects the
-waveform, and the trim of that seed stops. A probe of the first case (the
-point's own deck with the latch nodes saved) showed V1 pulled down 60 mV by
-the ramp reset at that moment, and with 5 pF on V1 the same deck ran
-cleanly, so the 5 pF stayed. The second run shows that the kick was not the
-whole cause: the fault moved to another seed and point. The latch and the
-comparator's output around a reset edge remain to be probed at finer time
-steps. The fault stands in ``signoff/pending``.
+Both failures are the same event, and it is the simulator's. In one drift
+point of the seed (seed 4 at -40 C and 1.98 V in the first run, seed 3 at
+125 C and 1.62 V in the second) one clock_out period was cut in two: the
+latch was reset by comparator B and flipped back about 10 ns later with no
+set edge. Both runs used the benches' 2 ns maximum step. The second point's
+own deck, rerun with a 1 ns maximum step, gave five regular periods of
+1004.1 to 1004.9 ns, and the same fault at the slow corner went away at 1 ns,
+0.5 ns and 0.05 ns (timestep note). The sweep was not run again with the
+1 ns step.

@@ -66,8 +66,8 @@ the latch flipped back with no set edge visible at the 2 ns sampling, so the
 kick on the shared V1 had tripped comparator A for a moment. Rerunning that
 point's deck with 5 pF (w 50, l 50) on V1 gave four regular periods (991.5
 to 992.9 ns) and a kick of 23 mV, and 9.8 pF gave 13 mV. The 5 pF version is
-kept, although the mismatch sweep later found the same fault at another
-seed with 5 pF (see the mismatch note). The threshold figures above were
+kept for the smaller kick, although the fault itself turned out to be the
+simulator's 2 ns step resolving the latch wrongly (see the timestep note). The threshold figures above were
 taken with 1 pF; with 5 pF the whole ``signoff run`` gave 0.90, 0.72 and
 1.04 mV of change at tt, slow and fast.
 

@@ -31,3 +31,26 @@ code 96 runs at 0.74 MHz there, and only three rising edges fell between
 2.5 and 7 us. The trim's transients are now 8 us long, the length that the
 run-time budget was set for, and the slow corner trims (``signoff run``,
 schematic).
+
+Latch events and the 2 ns step
+------------------------------
+
+With the OTA, comparators and resistor drawn, three whole-circuit runs gave
+faults that a finer step removes:
+
+- the trim at slow (code 0, tap 19, 27 C, 1.8 V) cut one period in two: the
+  latch flipped back about 10 ns after a reset edge;
+- two seeds of the mismatch sweep did the same at -40 C and 1.98 V and at
+  125 C and 1.62 V;
+- the supply bench at fast found clock_ready at 5.67 us, because the
+  gate-level qualifier's first count flip-flop did not take the first three
+  clock_raw edges.
+
+Each point's own deck, rerun with a 1 ns maximum step, ran cleanly: four
+regular periods of 1020.5 ns at slow (1021.0 ns at 0.5 ns, and no fault at
+0.05 ns), 1004.3 to 1004.9 ns for the mismatch seed, and clock_ready at
+3.10 us with 108.5 nA off in the supply bench. The latch's regeneration and
+the flip-flop's internal race are resolved wrongly when the step spans them.
+Every whole-circuit bench (trim, threshold, oscillator, supply, deadlock,
+wakeup and wakeup_gates) now runs with a 1 ns maximum step, which makes an
+8 us transient about 1.6 times longer.

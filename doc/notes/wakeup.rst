@@ -140,17 +140,14 @@ ss, -40 C and 1.62 V remain to be checked.
 Late ready at fast in the supply bench
 --------------------------------------
 
-In the whole ``signoff run`` with 5 pF on V1, the supply bench at fast
-found clock_ready at 5.67 us and voided its run, although its off current
-(108.6 nA) was printed. A probe of that deck with the qualifier's nodes
-saved showed clock_raw running from 1.45 us, the D input of the first count
-flip-flop (sky130_fd_sc_hd__dfrtp_1) high and RESET_B high, and yet the
-flip-flop's slave node stayed low through the first three rising edges; it
-took the fourth, and ready followed two edges later. The same deck without
-the sign-off's .spiceinit (ngbehavior=hsa among others) gave ready at
-3.91 us. The cause is not found; the wakeup_gates bench at fast, with the
-same gate-level netlist, came ready in time in that run, and its slow run
-showed one ready drop. Both rows stand in ``signoff/pending``.
+In one whole ``signoff run`` the supply bench at fast found clock_ready at
+5.67 us and voided its run: the gate-level qualifier's first count
+flip-flop (sky130_fd_sc_hd__dfrtp_1) had its D input and RESET_B high, and
+still its slave node stayed low through the first three rising edges of
+clock_raw. The same deck with a 1 ns maximum step, in place of 2 ns, gave
+clock_ready at 3.10 us and 108.5 nA off, so the benches now use that step
+(timestep note). The ready drop that the wakeup_gates bench found once at
+slow may have the same cause; its row stays open until a run shows it gone.
 
 Bench structure
 ---------------

@@ -78,7 +78,42 @@ Ports
 | clock_out | output | gated clock, low until clock_ready |
 | clock_ready | output | high while clock_out runs |
 
-RESULTS_PLACEHOLDER
+Results
+-------
+
+The figures below come from one run of `.ci/run` on a clean clone (every
+configuration in `signoff/`). In the macro's configuration the OTA, the
+composite resistor, the ramp capacitors and the comparators are simulated
+from their extracted layouts, with capacitance only, and the tap string,
+bias, ramp cell, latch, clock driver and power switch from their schematics
+with junction areas and estimated wire loads. The bench that made each
+figure is named in the last column. Corners are tt (1.8 V, 27 C), slow (ss,
+1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 125 C, res and cap
+low); the trim is applied at 27 C and 1.8 V of each corner.
+
+RESULTS_TABLE
+
+The drawn blocks in their own configurations, on the extracted layout
+alone:
+
+| block | row | limit | tt | slow | fast | area |
+|---|---|---|---|---|---|---|
+BLOCK_TABLE
+
+| OTA | ![OTA](doc/plots/layout_ota.png) |
+|---|---|
+| composite resistor | ![composite resistor](doc/plots/layout_composite_resistor.png) |
+| ramp capacitors | ![ramp capacitors](doc/plots/layout_ramp_capacitor.png) |
+| comparator | ![comparator](doc/plots/layout_comparator.png) |
+
+The comparator delay misses its limit by a factor of about three, and the
+wiring of the drawn pair adds about 9 ns to the schematic's 16 ns. The
+repeat wake-up spread at slow, the threshold change at fast and V1's
+settling at slow are open. `signoff/pending` lists these with their reasons,
+together with the parts not built yet (the real-number model, the logic
+bench, the flow, the jitter estimate, the datasheet) and the bias start-up at
+the fast and cold crossing, found outside CI. The design notes in
+`doc/notes/` give the causes and the attempts.
 
 Tools
 -----
