@@ -54,3 +54,11 @@ the flip-flop's internal race are resolved wrongly when the step spans them.
 Every whole-circuit bench (trim, threshold, oscillator, supply, deadlock,
 wakeup and wakeup_gates) now runs with a 1 ns maximum step, which makes an
 8 us transient about 1.6 times longer.
+
+The 1 ns step is not enough everywhere. In the next whole run the trim at
+fast lost one drift point (code 119, tap 21, -40 C, 1.8 V) to the same
+event, 8 ns after a reset edge, and its deck with a 0.5 ns maximum step gave
+four periods of 1000.1 to 1000.9 ns. The latch evidently sits close to a
+race when its reset input falls, which a step of 1 ns still resolves either
+way. The event is listed in ``signoff/pending`` under the rows it voids,
+until the latch is made robust against it or the benches step finer.

@@ -118,11 +118,10 @@ Attempts:
 3. The floating nodes parked at ground while off (the OTA's tail, and the
    comparators' tail, input drains, second tail and replica), kept in the
    cells: 74.4 ns at slow, 3.1 ns at tt and 2.9 ns at fast (``signoff run``,
-   core blocks extracted).
+   core blocks extracted, 2 ns maximum step).
 
-The rest at slow comes from nodes not yet found in the whole macro with the
-qualifier, because the core alone no longer shows it. The row stays in
-``signoff/pending``.
+With the 1 ns maximum step of the timestep note, ``.ci/run`` gave 6.2 ns at
+tt, 1.3 ns at slow and 1.1 ns at fast, so the row is met.
 
 Gate-level count at slow
 ------------------------
@@ -146,8 +145,11 @@ flip-flop (sky130_fd_sc_hd__dfrtp_1) had its D input and RESET_B high, and
 still its slave node stayed low through the first three rising edges of
 clock_raw. The same deck with a 1 ns maximum step, in place of 2 ns, gave
 clock_ready at 3.10 us and 108.5 nA off, so the benches now use that step
-(timestep note). The ready drop that the wakeup_gates bench found once at
-slow may have the same cause; its row stays open until a run shows it gone.
+(timestep note). With that step the ready drop at slow went away, and the
+wakeup_gates bench at slow instead saw 15 short clock_raw phases while the
+qualifier counted (early_ready 1, runt_pulses 23, settled period 1.84 us):
+the latch event of the timestep note, which the RTL wakeup bench at slow did
+not meet in the same run. Both rows stand in ``signoff/pending``.
 
 Bench structure
 ---------------

@@ -82,7 +82,8 @@ Results
 -------
 
 The figures below come from one run of `.ci/run` on a clean clone (every
-configuration in `signoff/`). In the macro's configuration the OTA, the
+configuration in `signoff/`), which took about 30 minutes on 8 cores, 21 of
+them in the macro's `signoff run`. In the macro's configuration the OTA, the
 composite resistor, the ramp capacitors and the comparators are simulated
 from their extracted layouts, with capacitance only, and the tap string,
 bias, ramp cell, latch, clock driver and power switch from their schematics
@@ -91,14 +92,40 @@ figure is named in the last column. Corners are tt (1.8 V, 27 C), slow (ss,
 1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 125 C, res and cap
 low); the trim is applied at 27 C and 1.8 V of each corner.
 
-RESULTS_TABLE
+| row | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| trimmed frequency error | ±0.5% | +0.05% | +0.13% | no figure | trim |
+| codes (frequency, tap) | | 47, 21 | 1, 23 | | trim |
+| drift over temperature and supply | ±2% | +1.30% | +1.97% | no figure | trim |
+| untrimmed frequency sigma, codes 51 and 12 | 1.2% | 0.94% (30 samples) | | | oscillator |
+| comparator delay at 1 V/us | 10 ns | 26.4 ns | 33.0 ns | 26.1 ns | comparator |
+| comparator offset sigma | 2 mV | 1.57 mV (30 samples) | | | comparator |
+| OTA loop phase margin | 60 deg | 85.1 deg | 91.9 deg | 76.7 deg | ota |
+| bias start-up | 1 us | 0.56 us | 0.33 us | 0.71 us | bias |
+| enable to clock_ready | 5 us | 3.96 us | 4.30 us | 3.20 us | wakeup |
+| runt pulses | 0 | 0 | 0 | 0 | wakeup |
+| first period after ready | ±1% | +0.003% | +0.002% | +0.001% | wakeup |
+| repeat wake-up spread | 50 ns | 6.2 ns | 1.3 ns | 1.1 ns | wakeup |
+| active current | 100 uA | 84.8 uA | | | supply |
+| power-down current (125 C) | 1000 nA | | | 108.5 nA | supply |
+| duty cycle (stretch) | 50 ±2% | 50.05% | 49.98% | 50.05% | oscillator |
+| dead-state recovery, periods | at least 3 | 5 | 4 | 6 | deadlock |
+| gate-level early ready, runts, ready drops | 0 | 0, 0, 0 | 1, 23, 0 | 0, 0, 0 | wakeup_gates |
+| threshold change at the crossing | 1 mV | 0.90 mV | 0.73 mV | 1.06 mV | threshold |
+| V1 at 1.5 us against settled | 0.2% | 0.24% | 0.56% | 0.07% | threshold |
 
 The drawn blocks in their own configurations, on the extracted layout
 alone:
 
 | block | row | limit | tt | slow | fast | area |
 |---|---|---|---|---|---|---|
-BLOCK_TABLE
+| OTA | phase margin (`ota_alone`) | 60 deg | 81.9 deg | 92.6 deg | 72.2 deg | 11356 um2 |
+| composite resistor | range over 128 codes | 25% | 27.42% | 27.15% | 27.49% | 27093 um2 |
+| composite resistor | largest step | 0.6% | 0.596% | 0.590% | 0.595% | |
+| composite resistor | smallest step | 0 | 0.293% | 0.111% | 0.344% | |
+| ramp capacitors | ramp B against ramp A | 0.5% | +0.033% | +0.029% | +0.037% | 3783 um2 |
+| comparator | delay (`comparator_alone`) | 10 ns | 25.7 ns | 28.0 ns | 28.1 ns | 14521 um2 |
+| comparator | offset sigma, 30 samples | 2 mV | 1.88 mV | | | |
 
 | OTA | ![OTA](doc/plots/layout_ota.png) |
 |---|---|
@@ -107,13 +134,15 @@ BLOCK_TABLE
 | comparator | ![comparator](doc/plots/layout_comparator.png) |
 
 The comparator delay misses its limit by a factor of about three, and the
-wiring of the drawn pair adds about 9 ns to the schematic's 16 ns. The
-repeat wake-up spread at slow, the threshold change at fast and V1's
-settling at slow are open. `signoff/pending` lists these with their reasons,
-together with the parts not built yet (the real-number model, the logic
-bench, the flow, the jitter estimate, the datasheet) and the bias start-up at
-the fast and cold crossing, found outside CI. The design notes in
-`doc/notes/` give the causes and the attempts.
+wiring of the drawn pair adds about 9 ns to the schematic's 16 ns. At fast,
+one drift point of the trim, and at slow, the gate-level wake-up, met a
+latch event that a finer time step removes (`doc/notes/timestep.rst`), so
+the trim gives no figure at fast. The threshold change at fast and V1's
+settling at slow are open too. `signoff/pending` lists these with their
+reasons, together with the parts not built yet (the real-number model, the
+logic bench, the flow, the jitter estimate, the datasheet) and the bias
+start-up at the fast and cold crossing, found outside CI. The design notes
+in `doc/notes/` give the causes and the attempts.
 
 Tools
 -----
