@@ -82,7 +82,7 @@ Results
 -------
 
 The figures below come from one run of `.ci/run` on a clean clone (every
-configuration in `signoff/`), which took about 30 minutes on 8 cores, 21 of
+configuration in `signoff/`), which took about 20 minutes on 8 cores, 19 of
 them in the macro's `signoff run`. In the macro's configuration the OTA, the
 composite resistor, the ramp capacitors and the comparators are simulated
 from their extracted layouts, with capacitance only, and the tap string,
