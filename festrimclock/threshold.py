@@ -21,9 +21,7 @@ TEMPS = (-40.0, 27.0, 125.0)
 VDDS = (1.62, 1.8, 1.98)
 ENABLE = 11e-9  # enable edge of the trim bench's circuit
 SETTLE_AT = 1.5e-6  # after enable
-SETTLE_PCT = 0.2
 SETTLED_FROM = 4.0e-6
-STOP = 8e-6
 PROBES = ("v(xdut.v1)", "v(xdut.ramp_a)", "v(xdut.ramp_b)")
 NAMES = ("v1", "ramp_a", "ramp_b")
 

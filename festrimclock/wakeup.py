@@ -97,23 +97,26 @@ def pin_sources(run):
     ]
 
 
-def deck(run, header, netlist):
+def deck(run, header, netlist, title="festrimclock wakeup", qualifier="../qualifier_cosim.spice", setup=(),
+         probes=PROBES):
+    """The macro's deck for one run, with the qualifier view named and any lines of set-up after the loads."""
     lines = [
-        f"festrimclock wakeup {run.name}",
+        f"{title} {run.name}",
         header.rstrip(),
         f".include {netlist}",
         f".include {ROOT}/spice/festrimclock_core.spice",
-        ".include ../qualifier_cosim.spice",
+        f".include {qualifier}",
         f".include {ROOT}/spice/festrimclock.spice",
         *pin_sources(run),
         "xdut vdd 0 vref enable f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 clock_out clock_ready festrimclock",
         "cload clock_out 0 0.5p",
         "cready clock_ready 0 50f",
+        *setup,
         *([run.fine_steps()] if run.window else []),
         ".control",
-        "save " + " ".join(PROBES),
+        "save " + " ".join(probes),
         f"tran 2n {run.stop:.12g} 0 1n",
-        "wrdata waves.txt " + " ".join(PROBES),
+        "wrdata waves.txt " + " ".join(probes),
         ".endc",
         ".end",
     ]

@@ -43,27 +43,8 @@ def build_gates(folder):
 
 
 def deck(run, header, netlist):
-    lines = [
-        f"festrimclock gate-level wakeup {run.name}",
-        header.rstrip(),
-        f".include {netlist}",
-        f".include {ROOT}/spice/festrimclock_core.spice",
-        ".include ../qualifier_gates.spice",
-        f".include {ROOT}/spice/festrimclock.spice",
-        *wakeup.pin_sources(run),
-        "xdut vdd 0 vref enable f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 clock_out clock_ready festrimclock",
-        "cload clock_out 0 0.5p",
-        "cready clock_ready 0 50f",
-        "* The qualifier supply starts collapsed, with every cell node at ground.",
-        ".ic v(xdut.vdd_logic)=0",
-        ".control",
-        "save " + " ".join(PROBES),
-        f"tran 2n {run.stop:.12g} 0 1n",
-        "wrdata waves.txt " + " ".join(PROBES),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    setup = ["* The qualifier supply starts collapsed, with every cell node at ground.", ".ic v(xdut.vdd_logic)=0"]
+    return wakeup.deck(run, header, netlist, "festrimclock gate-level wakeup", "../qualifier_gates.spice", setup, PROBES)
 
 
 # MEASUREMENT
