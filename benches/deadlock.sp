@@ -37,6 +37,9 @@ cload clock_out 0 0.5p
 .ic v(xdut.ramp_a)={vdd} v(xdut.ramp_b)={vdd} v(clock_raw)=0 v(xdut.clock_raw_b)=0
 .csparam half={vdd/2}
 
+* trtol=1: truncation error held 7 times tighter than the default, so a step
+* cannot span the latch's regeneration (doc/notes/timestep.rst)
+.option trtol=1
 .control
 save v(clock_raw) v(xdut.ramp_a) v(xdut.ramp_b) v(power_good)
 tran 2n 6u 0 1n

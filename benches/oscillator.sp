@@ -36,6 +36,9 @@ xdut vdd 0 vref enable f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 clock_out clock_ready
 cload clock_out 0 0.5p
 .csparam half={vdd/2}
 
+* trtol=1: truncation error held 7 times tighter than the default, so a step
+* cannot span the latch's regeneration (doc/notes/timestep.rst)
+.option trtol=1
 .control
 save v(clock_out)
 tran 2n 10u 0 1n

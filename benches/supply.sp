@@ -32,6 +32,9 @@ cload clock_out 0 0.5p
 cready clock_ready 0 50f
 .csparam half={vdd/2}
 
+* trtol=1: truncation error held 7 times tighter than the default, so a step
+* cannot span the latch's regeneration (doc/notes/timestep.rst)
+.option trtol=1
 .control
 save i(vsupply) i(vreference) v(clock_ready) v(clock_out) v(xdut.vdd_logic)
 tran 2n 14u 0 1n

@@ -13,6 +13,11 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
+# Whole-circuit transients: truncation error held 7 times tighter than the
+# default, so that one step cannot span the latch's regeneration and land in
+# its other state (doc/notes/timestep.rst).
+TRTOL = ".option trtol=1"
+
 ERROR_MARKS = ("Error", "error:", "Fatal", "aborted", "doAnalyses", "singular matrix", "Timestep too small")
 
 

@@ -71,7 +71,34 @@ simulator's 2 ns step resolving the latch wrongly (see the timestep note). The t
 taken with 1 pF; with 5 pF the whole ``signoff run`` gave 0.90, 0.72 and
 1.04 mV of change at tt, slow and fast.
 
-The worst V1 settling figures come from runs where the oscillator had not
-yet started 1.5 us after enable (tt at -40 C and 1.98 V, slow): V1 then sits
-at its undisturbed value, about 2% above its running mean, because the
-comparators' pushes and pulls do not balance over a cycle.
+Start-up of V1
+--------------
+
+The worst V1 settling figures come from the slow corner. We reran the
+threshold bench's slow deck at 27 C and 1.8 V (extracted blocks, from the
+clean-clone run of the previous landing) with 0 V sources between V1 and
+each of its three loads:
+
+==========  =========  ===================================  =========
+time (us)   V1 (V)     into V1 from each comparator (uA)    OTA (uA)
+==========  =========  ===================================  =========
+0.2         0.433      +1.8                                 +0.5
+0.5         0.553      +2.1                                 +0.2
+0.8         0.494      -2.0 and -1.7                        +0.2
+1.0         0.410      -2.0 and -1.7                        0.0
+1.5         0.487      +0.3 and 0.0                         0.0
+2.5         0.499      0.0 and +0.2 (ramp B rising)         0.0
+==========  =========  ===================================  =========
+
+The comparators' start-up dominates. Each tail is parked at ground while
+the core is off and rises to about 1.1 V as the bias comes up, and the 96 um
+by 2 um input devices couple that rise into V1 through their gate
+capacitance (about 1 pF each). The string's 19 kOhm turns 2 uA into 40 mV,
+and the later fall of the same charge pulls V1 40 to 90 mV low until about
+1.3 us. The OTA's input draws almost nothing. The first clock_raw edge
+comes at 1.95 us, so the one-period mean from 1.5 us still holds part of
+the dip. Parking the tails nearer their working level would cut the charge,
+but with the input gates at ground while off, a tail held high conducts
+through the pair into the parked drains, which the power-down budget can't
+take. A stiffer string costs 15 uA for each halving (above). The row stays
+in ``signoff/pending`` with its figure.

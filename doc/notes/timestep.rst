@@ -58,7 +58,41 @@ wakeup and wakeup_gates) now runs with a 1 ns maximum step, which makes an
 The 1 ns step is not enough everywhere. In the next whole run the trim at
 fast lost one drift point (code 119, tap 21, -40 C, 1.8 V) to the same
 event, 8 ns after a reset edge, and its deck with a 0.5 ns maximum step gave
-four periods of 1000.1 to 1000.9 ns. The latch evidently sits close to a
-race when its reset input falls, which a step of 1 ns still resolves either
-way. The event is listed in ``signoff/pending`` under the rows it voids,
-until the latch is made robust against it or the benches step finer.
+four periods of 1000.1 to 1000.9 ns.
+
+Cause and fix
+-------------
+
+We reran that point's deck (the trim bench's deck at fast, extracted OTA,
+resistor, capacitors and comparators) with the latch nodes saved. At
+6912.0 ns reset rose and clock_raw fell as it should. Reset fell again at
+6919.5 ns, hold_b rose, and then, within one accepted step of 0.73 ns
+(6920.51 to 6921.24 ns), clock_raw rose from 0 to 1.01 V and clock_raw_b fell
+from 1.81 to 0.34 V while set stayed at 0.001 V. No input of the latch drove
+that flip. With set low and reset released, both states of the latch are
+stable, and a step much longer than the latch's own time constant (tens of
+ps) lets the Newton iteration settle in the other one. The circuit has no
+such race. The truncation-error control let the step through because the
+default trtol of 7 scales the error estimate down sevenfold.
+
+Run by hand from the point's deck, and from sample 17 of the fast oscillator
+mismatch run (``signoff sim signoff/festrimclock.toml oscillator --corner
+fast``, 30 samples, which read 1.607 MHz and 66% duty there):
+
+=====================  ===================  ==================  ========
+deck option            trim point, halves   sample 17 (MHz)     time (s)
+=====================  ===================  ==================  ========
+none (1 ns max step)   one of 8.3 ns        1.60655 (66% duty)  30, 33
+trtol=1                500.3 ns, all        1.20416             34, 36
+reltol=1e-4            500.3 ns, all        1.20422             33, 38
+method=gear            500.1 to 500.2 ns    1.20612             32, 29
+0.5 ns max step        499.7 to 500.8 ns    not run             51
+=====================  ===================  ==================  ========
+
+Gear integration damps the edges and moves the frequency by 0.16%, so we
+did not take it. Every whole-circuit deck (trim, threshold, oscillator,
+supply, deadlock, wakeup and wakeup_gates) now carries ``.option trtol=1``
+beside its 1 ns maximum step, which costs about 10% of run time. With it the
+gate-level wake-up at slow (``signoff sim signoff/festrimclock.toml
+wakeup_gates --corner slow``) gave no early ready, no runt pulse and no
+ready drop, where the 1 ns step alone gave 1 and 23.

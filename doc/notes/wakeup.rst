@@ -149,7 +149,10 @@ clock_ready at 3.10 us and 108.5 nA off, so the benches now use that step
 wakeup_gates bench at slow instead saw 15 short clock_raw phases while the
 qualifier counted (early_ready 1, runt_pulses 23, settled period 1.84 us):
 the latch event of the timestep note, which the RTL wakeup bench at slow did
-not meet in the same run. Both rows stand in ``signoff/pending``.
+not meet in the same run. With ``.option trtol=1`` on every whole-circuit
+deck (timestep note) the same bench at slow gave early_ready 0, runt_pulses
+0 and ready_drops 0 (``signoff sim signoff/festrimclock.toml wakeup_gates
+--corner slow``, extracted blocks).
 
 Bench structure
 ---------------
