@@ -14,7 +14,7 @@ LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup cells layout layout-pictures crossings trim-mismatch check-generated trim test qualifier qualifier-gates qualifier-test signoff
+.PHONY: all setup cells layout layout-pictures crossings trim-mismatch check-generated trim test qualifier qualifier-gates qualifier-test signoff block-area plots
 
 all: cells layout qualifier
 
@@ -87,20 +87,20 @@ qualifier-test: build/wakeup_qualifier_tb.vvp
 	grep -q '^unknown_outputs = 0$$' build/wakeup_qualifier_tb.log
 
 # GATE-LEVEL QUALIFIER
-# The typical liberty view only picks the cells; the supply and gate-level
-# wake-up benches simulate the kit's cell SPICE.
-YOSYS ?= yosys
+# The stock OpenROAD flow places, routes and times the qualifier, and its
+# final netlist is the one that the supply bench simulates on the kit's cell
+# SPICE. The wakeup_gates bench synthesises its own netlist with yosys.
 CELL_LIBRARY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-CELL_LIBERTY = $(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+FLOW_RESULTS = build/flow/results/sky130hd/wakeup_qualifier/base
 
 qualifier-gates: build/qualifier_gates.spice
 
-build/synth/wakeup_qualifier.v: rtl/wakeup_qualifier.sv synth/wakeup_qualifier.tcl
-	@mkdir -p $(@D)
-	LIBERTY=$(CELL_LIBERTY) NETLIST=$@ $(YOSYS) -c synth/wakeup_qualifier.tcl > $(@D)/yosys.log 2>&1 || { tail -20 $(@D)/yosys.log; rm -f $@; exit 1; }
+$(FLOW_RESULTS)/6_final.v: rtl/wakeup_qualifier.sv flow/run.sh flow/config.mk flow/wakeup_qualifier.sdc flow/corner_slack.tcl
+	rm -rf build/flow
+	flow/run.sh build/flow
 
-build/qualifier_gates.spice: build/synth/wakeup_qualifier.v synth/gate_spice.py
-	$(PYTHON) synth/gate_spice.py $< $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice $@
+build/qualifier_gates.spice: $(FLOW_RESULTS)/6_final.v synth/gate_spice.py
+	$(PYTHON) synth/gate_spice.py --source "rtl/wakeup_qualifier.sv through the stock OpenROAD flow (flow/run.sh)" $< $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice $@
 
 # SWEEPS OUTSIDE CI
 # Their results are recorded in doc/notes/crossings.rst and doc/notes/mismatch_trim.rst.
@@ -115,3 +115,11 @@ PICTURE_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout-pictures: layout
 	for cell in $(DRAWN); do $(PICTURE_PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/plots/layout_$$cell.png || exit 1; done
+
+# DATASHEET FIGURES
+# The plots read the run folders of the last whole signoff run.
+block-area: layout
+	$(PICTURE_PYTHON) tools/block_area.py $(LAYOUTS)
+
+plots:
+	$(PYTHON) tools/plots.py
