@@ -14,7 +14,7 @@ LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup cells layout layout-pictures crossings trim-mismatch check-generated trim test qualifier qualifier-gates qualifier-test signoff block-area plots
+.PHONY: all setup cells layout layout-pictures crossings trim-mismatch check-generated trim test qualifier qualifier-gates qualifier-test signoff block-area plots integration
 
 all: cells layout qualifier
 
@@ -55,7 +55,7 @@ check-generated:
 trim: setup cells layout qualifier
 	$(SIGNOFF) sim signoff/festrimclock.toml trim --corner tt
 
-test: setup cells qualifier-test
+test: setup cells qualifier-test build/integration/festrimclock_tb.spice
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup cells layout qualifier
@@ -123,3 +123,13 @@ block-area: layout
 
 plots:
 	$(PYTHON) tools/plots.py
+
+# INTEGRATION EXAMPLE
+# The testbench schematic places the macro's symbol; xschem finds it in cells/.
+build/integration/festrimclock_tb.spice: cells/festrimclock_tb.sch cells/festrimclock.sym
+	@mkdir -p $(@D)
+	$(XSCHEM) -q -x -n -s -o $(@D) --rcfile $(XSCHEMRC) --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells" $< > $(@D)/festrimclock_tb.log 2>&1 || { cat $(@D)/festrimclock_tb.log; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$@: a symbol was not found" >&2; exit 1; }
+
+integration: cells qualifier build/integration/festrimclock_tb.spice
+	cd build/integration && ngspice -b ../../benches/integration.sp

@@ -96,3 +96,11 @@ beside its 1 ns maximum step, which costs about 10% of run time. With it the
 gate-level wake-up at slow (``signoff sim signoff/festrimclock.toml
 wakeup_gates --corner slow``) gave no early ready, no runt pulse and no
 ready drop, where the 1 ns step alone gave 1 and 23.
+
+The kit's flip-flop cells in the gate-level qualifier can still race at the
+1 ns step with trtol=1. The supply bench at fast, with the flow's netlist,
+raised clock_ready at 1.84 us (3.10 us is usual there): the clock_ready
+flip-flop flipped while clock_raw sat high and no input moved. The same deck
+with a 0.5 ns maximum step, run to 2.2 us, did not do it. Its off current
+(108.6 nA) is taken after enable low and is not affected, and the bench
+judges no timing, so the step stays at 1 ns there.
