@@ -9,7 +9,7 @@ import numpy as np
 
 from festrimclock import ngspice
 from festrimclock.extract import ExtractionError, crossings
-from festrimclock.trim import FIT_CODES, ROOT, TrimError, Point, bench_circuit, fit_code
+from festrimclock.trim import FIT_CODES, ROOT, TrimError, Point, bench_circuit, code_pins, fit_code
 
 NOTE = ("note: an estimate from .noise at the operating point of the ramp crossing, "
         "since ngspice has no periodic noise analysis")
@@ -231,14 +231,6 @@ def crossing_instances(core=CORE, names=CROSSING_BLOCKS):
     return [found[name] for name in names]
 
 
-def code_pins(freq_code, tap_code):
-    level = lambda bit: "code_high" if bit else "0"
-    lines = ["vhigh code_high 0 {vdd}"]
-    lines += [f"rf{bit} {level(freq_code >> bit & 1)} f{bit} 1k noisy=0" for bit in range(7)]
-    lines += [f"rt{bit} {level(tap_code >> bit & 1)} t{bit} 1k noisy=0" for bit in range(5)]
-    return lines
-
-
 def sweep(output, summary=True):
     decades = np.log10(F_HIGH / SWEEP_FROM)
     if abs(decades - round(decades)) > 1e-9:
@@ -260,7 +252,7 @@ def crossing_deck(header, netlist, freq_code):
         "vsupply vdd 0 {vdd}",
         "vreference vref_source 0 {vref}",
         "rreference vref_source vref 1k noisy=0",
-        *code_pins(freq_code, TAP_CODE),
+        *code_pins(freq_code, TAP_CODE, "noisy=0"),
         "",
         "* RAMP A RUNNING, RAMP B IN RESET",
         "vcore_on core_on 0 {vdd}",

@@ -238,12 +238,13 @@ def trim(simulate, target=TARGET_MHZ, corner="tt", log=print):
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def code_pins(freq_code, tap_code):
-    """Static code pins, each driven through 1 kOhm from vdd or ground."""
+def code_pins(freq_code, tap_code, options=""):
+    """Static code pins, each driven through 1 kOhm from vdd or ground, with any resistor options."""
     level = lambda bit: "code_high" if bit else "0"
+    resistor = " ".join(("1k", options)).strip()
     lines = ["vhigh code_high 0 {vdd}"]
-    lines += [f"rf{bit} {level(freq_code >> bit & 1)} f{bit} 1k" for bit in range(7)]
-    lines += [f"rt{bit} {level(tap_code >> bit & 1)} t{bit} 1k" for bit in range(5)]
+    lines += [f"rf{bit} {level(freq_code >> bit & 1)} f{bit} {resistor}" for bit in range(7)]
+    lines += [f"rt{bit} {level(tap_code >> bit & 1)} t{bit} {resistor}" for bit in range(5)]
     return lines
 
 
