@@ -14,7 +14,7 @@ LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup cells layout layout-pictures crossings trim-mismatch check-generated trim test qualifier qualifier-gates qualifier-test signoff block-area plots integration
+.PHONY: all setup cells layout layout-pictures crossings trim-mismatch check-generated trim test qualifier qualifier-gates qualifier-test signoff block-area plots integration model
 
 all: cells layout qualifier
 
@@ -54,6 +54,9 @@ check-generated:
 # MAIN JOB AND TESTS
 trim: setup cells layout qualifier
 	$(SIGNOFF) sim signoff/festrimclock.toml trim --corner tt
+
+model: setup cells layout
+	$(SIGNOFF) sim signoff/festrimclock.toml model --corner tt
 
 test: setup cells qualifier-test build/integration/festrimclock_tb.spice
 	$(PYTHON) -m pytest -q tests

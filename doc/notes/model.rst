@@ -1,0 +1,275 @@
+Real-number model of the period
+===============================
+
+``model/festrimclock_model.sv`` gives the oscillator period against the
+frequency code, the tap code, temperature and supply, as equations whose
+parameters come from block runs at one corner. The model bench
+(``festrimclock/model.py``) makes those runs, fits the parameters, tabulates
+the model in Icarus, trims it with the trim bench's steps and checks it
+against one whole-circuit transient. The qualifier bench runs the same model
+with its built-in tt parameters.
+
+Equations
+---------
+
+A half period is the ramp's charge time to V1 plus the comparator and latch
+delay:
+
+.. code-block:: text
+
+   T      = 2 (C V1 / I_ramp + t_d)
+   I_ramp = g I + I_0
+   I      = (V1 - V_b) / R_array
+   R_array = R_0 + sum over the set bits k of dR_k
+   (V1 - V_b) / R_array = V_b / R_shunt + I_dev(tap) exp(eta(tap) (V_b - 0.3 V))
+   t_d    = t_d,ref (tau / tau_ref)^alpha,   tau = C V1 / I_ramp
+
+V_b is the bottom node of the array, where the tap-gated nfet_01v8 and its
+shunt sit. The device is a current source that rises a little with its drain
+voltage, so the triode part of R depends on the frequency code too, and the
+model solves V_b by bisection. Every parameter is known at -40, 27 and 125 C
+and, where it moves with the supply, at 1.62, 1.8 and 1.98 V. The model
+interpolates quadratically between them, so 85 C is the only drift point that
+it does not hold as measured.
+
+The model's interface is fixed by the qualifier bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - function
+   * - run (in)
+     - core on (enable or gate_open in the macro)
+   * - freq_code[6:0], tap_code[4:0] (in)
+     - codes
+   * - clock_raw (out)
+     - low while run is low; first rising edge start_ns after run rises,
+       then a toggle every half period; a high phase runs to its end when
+       run falls, a low phase stops at once
+   * - temp_c, vdd
+     - module variables, 27.0 and 1.8 unless a testbench sets them
+   * - period_ns(freq_code, tap_code, temp_c, vdd)
+     - the period in ns
+   * - +model_params=FILE
+     - name value lines read at time 0, a table entry named with its
+       indices (``array_ohms[3][1][2]``); an unknown name is fatal
+
+The built-in defaults are the tt parameters of the run in the table below,
+written into the file by ``python3 -m festrimclock.model --defaults PARAMS``.
+
+Block runs
+----------
+
+Every run includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so the OTA,
+composite resistor, ramp capacitors and comparators are their extracted
+layouts and the other blocks their schematics. vref is driven through
+1 kOhm, as in every whole-circuit bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - run
+   * - R_0, dR_k
+     - composite resistor alone, r_top held at V1 by an ideal source, gate at
+       tap 20's voltage through 1 kOhm, codes 0, 2^k and 127, three supplies
+   * - R_shunt
+     - the same deck with the gate at ground, code 127
+   * - I_dev(tap), eta(tap)
+     - the loop at DC (tap string, bias, OTA, composite resistor, follower and
+       mirror, both comparators on V1), all 32 taps at codes 0, 64 and 127.
+       The device carries the loop current less V_b / R_shunt. Each tap's
+       line through its three points is weighted by the device's share of the
+       loop current.
+   * - V1, g, I_0
+     - the same loop at codes 0, 64 and 127 and three supplies, tap 20, with
+       ramp A held at V1/2. The copy falls linearly by about 0.1% over the
+       ramp, so its value at V1/2 gives the charge time.
+   * - C, t_d,ref, tau_ref
+     - half a cycle at code 64, tap 20: the loop with the ramp cell, ramp
+       capacitors, both comparators, latch and clock driver. Ramp A rises from
+       ground, its comparator sets the latch, and ramp B starts at the toggle.
+       t_d is ramp A passing V1 to the toggle (q at vdd/2). tau is the toggle
+       to ramp B passing V1, and C = I_ramp tau / V1 with the loop's copy at
+       code 64, so C holds the comparator's charge and the charge that the
+       reset switch leaves at the release.
+   * - alpha
+     - the half cycle at codes 0 and 127, 27 C and 1.8 V
+   * - start_ns
+     - 1200 ns from the wake-up budget, not measured by this bench
+
+The bench also prints the unit switch alone (kit device W 4, L 0.15, gate at
+1.8 V, source at 0.4 V) and the unit as bit 3's step plus that switch. Neither
+enters the model, because the array runs carry the switches at their real
+source voltages.
+
+The model is tabulated over all 128 frequency codes and 32 taps at the twelve
+drift points and at 125 C. The trim then takes the code nearest 1.000 MHz at
+tap 20 over all codes, runs ``trim.tap_for_target`` over all 32 taps at that
+code with the corner's ``HOT_OFFSET_PCT``, checks that the -40 C offset moves
+against the 125 C offset at the chosen tap and its neighbours, and takes the
+code again. The range and the steps are those of the model at 27 C and 1.8 V
+at the trimmed tap. The whole-circuit check runs the trim bench's deck
+(``trim.bench_circuit``) at the trimmed codes and at codes 0 and 127, and
+reads two periods from 2.5 us, because code 127 at slow runs near 0.59 MHz.
+
+Results
+-------
+
+Parameters at 27 C and 1.8 V and the printed figures, from
+``signoff sim signoff/festrimclock.toml model --corner CORNER`` (drawn blocks
+extracted, the rest schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - tt
+     - slow
+     - fast
+   * - R_0 (code 0), kOhm
+     - 27.43
+     - 31.04
+     - 23.59
+   * - sum of dR_k, kOhm
+     - 157.06
+     - 177.28
+     - 135.01
+   * - dR_0, Ohm
+     - 1242.4
+     - 1402.9
+     - 1067.6
+   * - R_shunt, kOhm
+     - 181.3
+     - 204.8
+     - 155.8
+   * - I_dev at tap 20, nA (-40, 27, 125 C)
+     - 52.4, 146.2, 331.3
+     - 30.9, 97.2, 245.4
+     - 85.5, 212.8, 436.8
+   * - eta at tap 20, 1/V (-40, 27, 125 C)
+     - 0.129, 0.099, 0.092
+     - 0.139, 0.102, 0.067
+     - 0.120, 0.097, 0.121
+   * - V1, V
+     - 0.49279
+     - 0.49335
+     - 0.49188
+   * - g, I_0
+     - 0.99814, 7.19 nA
+     - 0.99831, 5.78 nA
+     - 0.99799, 9.22 nA
+   * - C, pF (-40, 27, 125 C)
+     - 1.854, 1.864, 1.879
+     - 2.075, 2.084, 2.098
+     - 1.647, 1.660, 1.683
+   * - t_d,ref at 27 C and 1.62, 1.8, 1.98 V, ns
+     - 36.0, 33.5, 31.8
+     - 42.4, 38.5, 35.5
+     - 30.6, 28.9, 28.0
+   * - alpha
+     - 0.116
+     - 0.115
+     - 0.132
+   * - unit switch against R_lsb
+     - 2.70%
+     - 2.72%
+     - 2.73%
+   * - trimmed codes (frequency, tap)
+     - 47, 21
+     - 1, 23
+     - 119, 21
+   * - model at the trimmed codes, MHz
+     - 0.99881
+     - 0.99877
+     - 1.00100
+   * - transistors there, MHz
+     - 1.00002
+     - 1.00096
+     - 1.00083
+   * - error_pct (limit +-0.5%)
+     - -0.121%
+     - -0.219%
+     - +0.017%
+   * - code 0, code 127 against transistors
+     - -0.276%, +0.027%
+     - -0.222%, +0.076%
+     - -0.266%, +0.028%
+   * - trim_range_pct (limit 25% or more)
+     - 25.79%
+     - 25.91%
+     - 25.64%
+   * - trim_step_max_pct (limit 0.6%)
+     - 0.552%
+     - 0.556%
+     - 0.548%
+   * - trim_step_min_pct (limit 0 or more)
+     - 0.308%
+     - 0.301%
+     - 0.314%
+   * - model drift, worst (no row)
+     - +1.40%
+     - +2.51%
+     - -0.77%
+   * - bench time, two ngspice runs at a time
+     - 3.2 min
+     - 3.3 min
+     - 3.1 min
+
+The range is smaller than the composite resistor's own 27.4% (its
+configuration, same layout), because t_d and the fixed part of the period do
+not scale with the code. The largest step is code 0 to 1 and the smallest the
+63 to 64 carry at every corner.
+
+The planted fault ``tests/faults/trim_segment_short.patch`` builds bit 6 from
+seven units. On a patched copy at tt (``make cells layout``, then the same
+``signoff sim``), the model bench gave trim_step_min_pct = -2.95% and
+trim_range_pct = 24.63%, while the model still met model_agreement
+(-0.07%).
+
+Finding the misses
+------------------
+
+The first cut of the model read 2.4% fast at tt, and its error grew from 1.8%
+at tap 0 to 3.5% at tap 31. We ran the trim bench's deck at seven points with
+V1, the ramps, the gate tap and the array's bottom node saved (scratch decks
+under ``build/``, tt, drawn blocks extracted) and compared each term with the
+block runs:
+
+- vref. The loop run had driven vref directly, but every whole-circuit bench
+  drives it through 1 kOhm, and the string's current drops V1 by 6.4 mV and
+  the tap gate by 7.9 mV there. The lower gate takes about a fifth of the
+  device current, which is why the error grew with the tap. The block runs now
+  drive vref through 1 kOhm, and the error fell to +0.5% with no tap
+  dependence.
+- Ramp capacitance. A run that swept the ramp up to V1 and back with an ideal
+  source, cancelling the mirror current between the two slopes, read 1.828 pF.
+  In the oscillator the released ramp first falls about 3 mV below ground as
+  the reset switch turns off, and reaches V1 about 9 ns later than 1.828 pF
+  gives. The half-cycle run takes the release with it and reads 1.864 pF.
+- Delay. A comparator fed an ideal ramp at the oscillator's 1.07 V/us read
+  t_d 0.9 ns short of the oscillator (31.9 against 32.8 ns at code 46). The
+  ideal source keeps its slope through the crossing, where the real ramp's
+  load changes as the comparator's tail hands over. The half-cycle run uses the
+  real ramp.
+
+Where the model misses
+----------------------
+
+- Code 0 reads 0.22% to 0.28% slow at every corner. The half-cycle run has no
+  earlier reset kick on V1, and at code 0 (tt) it reads t_d 31.95 ns against
+  31.34 ns in the running oscillator, while at code 127 the two agree (34.40
+  and 34.47 ns), from the same scratch decks.
+- Supply at slow. At code 0, tap 22 the model moves -1.49% and +0.90% at
+  1.62 and 1.98 V (27 C) and +2.93% at -40 C and 1.98 V, against -1.39%,
+  +0.84% and +2.41% in three scratch runs of the trim bench's deck. The
+  model's drift is printed as model_drift_pct, which no row judges, and the
+  bench checks the model against transistors at 27 C and 1.8 V only.
+- The device line of each tap meets the loop runs within 0.02% of the loop
+  current at 27 C and within 0.19% at 125 C for taps up to 24 (tt). Above tap
+  24 at 125 C the device leaves saturation at code 127 and the line departs by
+  up to 1.4%, at taps that no corner's trim reaches. At tt, code 46, tap 20
+  and 125 C the model reads 0.99002 MHz against 0.99120 MHz in a scratch run
+  of the trim bench's deck, the same -0.12% as at 27 C.
+- Mismatch is not modelled. The start delay is a budget figure.
