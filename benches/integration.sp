@@ -21,8 +21,8 @@ festrimclock integration: the xschem testbench around the macro symbol, tt
 .include ../build/integration/festrimclock_tb.spice
 .temp 27
 
-* trtol=1, as in the whole-circuit benches (doc/notes/timestep.rst)
-.option trtol=1
+* trtol=1 and KLU, as in the whole-circuit benches (doc/notes/timestep.rst)
+.option trtol=1 klu
 
 * The d_cosim shim can report a time reversal of a few ps when ngspice cuts a
 * step after a qualifier event. The run goes on correctly, as in the wakeup

@@ -15,8 +15,9 @@ set ngbehavior=hsa
 
 # Whole-circuit transients: truncation error held 7 times tighter than the
 # default, so that one step cannot span the latch's regeneration and land in
-# its other state (doc/notes/timestep.rst).
-TRTOL = ".option trtol=1"
+# its other state, and the KLU solver, about 30% quicker here than Sparse
+# (doc/notes/timestep.rst). Never for .noise, which KLU breaks.
+TRANSIENT_OPTIONS = ".option trtol=1 klu"
 
 ERROR_MARKS = ("Error", "error:", "Fatal", "aborted", "doAnalyses", "singular matrix", "Timestep too small")
 

@@ -269,7 +269,7 @@ def bench_circuit(point, probes=("v(clock_out)",), stop="8u", waves="clock_out.t
         "xdut vdd 0 vref enable f0 f1 f2 f3 f4 f5 f6 t0 t1 t2 t3 t4 clock_out clock_ready",
         "+ clock_raw power_good gate_open_logic clock_ready_logic vdd_logic festrimclock_core",
         "cload clock_out 0 0.5p",
-        ngspice.TRTOL,
+        ngspice.TRANSIENT_OPTIONS,
         ".control",
         "save " + " ".join(probes),
         f"tran 2n {stop} 0 1n",

@@ -113,7 +113,7 @@ def deck(run, header, netlist, title="festrimclock wakeup", qualifier="../qualif
         "cready clock_ready 0 50f",
         *setup,
         *([run.fine_steps()] if run.window else []),
-        ngspice.TRTOL,
+        ngspice.TRANSIENT_OPTIONS,
         ".control",
         "save " + " ".join(probes),
         f"tran 2n {run.stop:.12g} 0 1n",

@@ -88,6 +88,36 @@ def plot_wakeup(spec, out):
     figure.savefig(out, dpi=100)
 
 
+def plot_code(spec, out):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for corner, color in zip(CORNERS, ("tab:blue", "tab:red", "tab:green")):
+        folder = spec / "model" / corner
+        codes = re.findall(r"^(freq_code|tap_code) = (\d+)$", (folder / "command.log").read_text(), re.M)
+        if len(codes) != 2:
+            raise PlotError(f"{folder / 'command.log'} gives no trimmed codes")
+        tap_code = int(dict(codes)["tap_code"])
+        table = np.loadtxt(folder / "table" / "table.txt", ndmin=2)
+        rows = table[(table[:, 0] == 27.0) & (table[:, 1] == 1.8) & (table[:, 3] == tap_code)]
+        if rows.shape[0] != 128:
+            raise PlotError(f"{folder} holds {rows.shape[0]} model codes at 27 C, 1.8 V and tap {tap_code}")
+        axes.plot(rows[:, 2], 1e3 / rows[:, 4], color=color, linewidth=1.0, label=f"{corner}, model (tap {tap_code})")
+        for run in sorted((folder / "circuit").iterdir()):
+            match = POINT.match(run.name)
+            if not match:
+                continue
+            wave = ngspice.read_wrdata(run / "clock_out.txt", ["clock_out"])
+            period, _ = period_and_duty(wave["time"], wave["clock_out"], 0.9, start=2.5e-6, minimum_periods=2)
+            axes.plot(int(match[1]), 1e-6 / period, "o", color=color, markersize=4)
+    axes.axhline(1.0, color="0.5", linewidth=0.6)
+    axes.set_xlabel("frequency code")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title("27 C, 1.8 V; dots are transistor runs", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", type=Path, default=Path("build/signoff/festrimclock/spec"))
@@ -96,6 +126,7 @@ def main():
     args.out.mkdir(parents=True, exist_ok=True)
     plot_drift(args.spec, args.out / "drift.png")
     plot_wakeup(args.spec, args.out / "wakeup.png")
+    plot_code(args.spec, args.out / "code.png")
 
 
 if __name__ == "__main__":

@@ -104,3 +104,11 @@ flip-flop flipped while clock_raw sat high and no input moved. The same deck
 with a 0.5 ns maximum step, run to 2.2 us, did not do it. Its off current
 (108.6 nA) is taken after enable low and is not affected, and the bench
 judges no timing, so the step stays at 1 ns there.
+
+Solver
+------
+
+The whole-circuit decks also select KLU (``.option trtol=1 klu``). On the
+fast trim point above it ran in 27.7 s against 38.8 s with the default Sparse
+solver, with the same half periods (500.3 to 500.4 ns). The jitter bench's
+.noise runs keep Sparse, because KLU breaks .noise in ngspice 45.
