@@ -35,6 +35,9 @@ xreset_a_gate 0 q 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xreset_b_gate 0 qb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ gate of the ramp B reset switch
 .csparam half={vdd/2}
 
+* KLU is quicker than the default solver here, with the same results
+.option klu
+
 .control
 save v(inp) v(inn) v(set) v(q)
 

@@ -30,7 +30,7 @@ V1_UNITS = 60
 DRAIN_REFERENCE = 0.3           # V, drain voltage of the device current table
 SWITCH_SOURCE = 0.4             # V, about the middle of the array at the nominal tap
 START_NS = 1200.0               # first clock_raw edge after the core turns on, from the wake-up budget
-WORKERS = 2
+WORKERS = 3
 
 
 class ModelError(RuntimeError):
@@ -155,7 +155,8 @@ def ramp_deck(header, netlist, temp, vdd, code, stop):
               "cload clock_out 0 0.5p",
               "vclear clear_source 0 pwl 0 {vdd} 50n {vdd} 51n 0",
               "rclear clear_source latch_clear 1k",
-              ".ic v(ramp_a)=0 v(ramp_b)=0"]
+              ".ic v(ramp_a)=0 v(ramp_b)=0",
+              ngspice.TRANSIENT_OPTIONS]
     lines += code_sources() + [".control"]
     lines += pins("f", BITS, code, vdd) + pins("t", 5, REFERENCE_TAP, vdd)
     lines += ["op", 'set level = "$&v(v1)"'] + record([("level", "v(v1)")]) + ["destroy all"]

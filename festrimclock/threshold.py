@@ -95,7 +95,7 @@ def main():
         return measure(ngspice.read_wrdata(folder / name / "waves.txt", NAMES))
 
     points = [Point(FREQ_CODE, TAP_CODE, temp, vdd) for temp in TEMPS for vdd in VDDS]
-    workers = max(1, (os.cpu_count() or 1) // 3)
+    workers = max(1, (os.cpu_count() or 1) // 2)  # nine points, and the bench often runs last
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(one, points))
     for point, (offset, settling) in zip(points, results):

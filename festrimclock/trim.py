@@ -298,6 +298,7 @@ class Circuit:
         self.folder = folder
         self.workers = workers
         self.runs = 0
+        self.known = {}
 
     def name(self, point):
         return f"f{point.freq_code:03d}_t{point.tap_code:02d}_{point.temp:g}C_{point.vdd:g}V"
@@ -313,9 +314,12 @@ class Circuit:
         return 1e-6 / period
 
     def __call__(self, points):
-        self.runs += len(points)
+        """Frequencies of the points in MHz; a point already simulated is not run again."""
+        wanted = [point for point in dict.fromkeys(points) if point not in self.known]
+        self.runs += len(wanted)
         with ThreadPoolExecutor(max_workers=self.workers) as pool:
-            return list(pool.map(self.one, points))
+            self.known.update(zip(wanted, pool.map(self.one, wanted)))
+        return [self.known[point] for point in points]
 
 
 def main():

@@ -203,3 +203,17 @@ def test_point_header_sets_temperature_and_supply():
 def test_point_header_without_a_temperature_fails():
     with pytest.raises(TrimError):
         trim.point_header(".param vdd=1.8\n", Point(51, 12, -40.0, 1.62))
+
+
+def test_circuit_runs_each_point_once(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n")
+    circuit = trim.Circuit(header, tmp_path / "netlist.spice", tmp_path, 2)
+    calls = []
+    circuit.one = lambda point: calls.append(point) or 1.0 + point.freq_code / 100.0
+    first = trim.Point(10, 20, 27.0, 1.8)
+    second = trim.Point(30, 20, 27.0, 1.8)
+    assert circuit([first, second, first]) == [1.1, 1.3, 1.1]
+    assert circuit([second]) == [1.3]
+    assert calls.count(first) == 1 and calls.count(second) == 1
+    assert circuit.runs == 2

@@ -137,10 +137,10 @@ supply.off_na at fast, flow netlist 108.59 nA     ``signoff sim ... supply --cor
 supply.off_na at fast, yosys        108.60 nA     same deck and run conditions
 ==================================  ============  ==================================================
 
-The qualifier figures come from a placeholder of the real-number model with
-the same interface, a fixed start delay of 1.2 us and a period that moves
-with the frequency code, temperature and supply. They are to be renewed on
-``model/festrimclock_model.sv``. The worst setup path is gate_open to its
+The qualifier figures above were first taken on a placeholder of the
+real-number model with the same interface. On ``model/festrimclock_model.sv``
+the whole ``.ci/run`` named in the README gave the same 0 failures and 0
+unknown outputs. The worst setup path is gate_open to its
 pin, launched on the falling edge, and the worst hold path at fast is the
 removal check of a count register's clear from power_good, which the flow
 repaired with delay cells. The flow takes about 60 s on one core.
@@ -162,7 +162,7 @@ Not run
 
 - The logic bench on the flow's netlist in CI. By hand, with the kit's
   functional cell models in Icarus and zero delay, it gave ``failures = 0``
-  on the placeholder model. The reset test forces the RTL's registers by
+  on the placeholder model (not repeated on the real model). The reset test forces the RTL's registers by
   name and was not run on gates.
 - A timed gate-level simulation with delays from the routed design.
 - The kit's DRC deck on the flow's GDS and LVS (the flow's LVS target does

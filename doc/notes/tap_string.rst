@@ -100,5 +100,25 @@ comes at 1.95 us, so the one-period mean from 1.5 us still holds part of
 the dip. Parking the tails nearer their working level would cut the charge,
 but with the input gates at ground while off, a tail held high conducts
 through the pair into the parked drains, which the power-down budget can't
-take. A stiffer string costs 15 uA for each halving (above). The row stays
-in ``signoff/pending`` with its figure.
+take. A stiffer string costs 15 uA for each halving (above).
+
+We tried three changes on copies of the threshold bench's slow decks from
+the clean-clone run of commit 70bacc4, with the cells edited in the copy
+and nothing else moved (settling error of V1 at 1.5 us, worst of the points
+run):
+
+=====================================  ===========  ===========  ===========
+change                                 -40 C 1.8 V  -40 C 1.62 V 125 C 1.62 V
+=====================================  ===========  ===========  ===========
+none (5 pF on V1)                      -0.553%      -0.441%      +0.514%
+no tail park (tail floats while off)   -0.592%      -0.688%      +0.516%
+10 pF on V1                            -1.122%      -1.076%      +0.054%
+2.5 pF on V1                           -0.326%      +0.060%      +0.642%
+=====================================  ===========  ===========  ===========
+
+A floating tail starts from wherever leakage left it and injects as much.
+More capacitance on V1 shrinks the excursion but stretches the recovery
+through the string's 19 kOhm past 1.5 us, and less capacitance does the
+opposite and leaves the hot point worse. None of the three comes under
+0.2%, so the row stays in ``signoff/pending`` with its best figure, 0.55%
+at slow with 5 pF.

@@ -54,16 +54,20 @@ Block diagram
 | `layout/*.tcl` | one Magic script for each drawn block (`make layout` writes `build/layout/*.gds`) |
 | `tools/spice_to_xschem.py` | the converter from a leaf netlist in the project's SPICE style to a schematic |
 | `tools/layout_png.py` | the layout pictures in `doc/plots/` (`make layout-pictures`) |
+| `tools/plots.py`, `tools/results_table.py`, `tools/block_area.py` | the datasheet's plots, results table and block areas, from the run folders of a whole signoff run and the layouts |
 | `spice/festrimclock_core.spice` | the analog core with the qualifier's ports brought out |
 | `spice/festrimclock.spice` | the macro: core and qualifier |
 | `spice/qualifier_cosim.spice` | the qualifier in ngspice through d_cosim and Icarus |
 | `rtl/` | the wake-up qualifier and its testbench |
-| `synth/` | the qualifier's synthesis onto sky130_fd_sc_hd and its SPICE netlist of the kit's cells |
+| `model/` | the real-number model of the period, and the testbench that tabulates it |
+| `flow/` | the qualifier through the stock OpenROAD flow (sky130hd) |
+| `cells/festrimclock.sym`, `cells/festrimclock_tb.sch` | the macro's xschem symbol and a testbench schematic that places it |
+| `synth/` | the qualifier's synthesis onto sky130_fd_sc_hd for the gate-level wake-up bench, and the writer of its SPICE netlist of the kit's cells |
 | `festrimclock/` | period and duty extraction, the trim procedure, command benches |
 | `benches/` | ngspice decks and design sweeps |
 | `signoff/` | sign-off configurations (the macro and each drawn block), the locked limits copy, the pending list |
 | `sweeps/` | configurations and a script for the runs outside CI: range crossings and mismatch through the trim |
-| `doc/` | design review, design notes, layout pictures |
+| `doc/` | datasheet, design review, design notes, plots |
 
 Ports
 -----
@@ -81,38 +85,61 @@ Ports
 Results
 -------
 
-The figures below come from one run of `.ci/run` on a clean clone (every
-configuration in `signoff/`), which took about 20 minutes on 8 cores, 19 of
-them in the macro's `signoff run`. In the macro's configuration the OTA, the
-composite resistor, the ramp capacitors and the comparators are simulated
-from their extracted layouts, with capacitance only, and the tap string,
-bias, ramp cell, latch, clock driver and power switch from their schematics
-with junction areas and estimated wire loads. The bench that made each
-figure is named in the last column. Corners are tt (1.8 V, 27 C), slow (ss,
-1.62 V, -40 C, res and cap high) and fast (ff, 1.98 V, 125 C, res and cap
-low); the trim is applied at 27 C and 1.8 V of each corner.
+The figures below come from one run of `.ci/run` on a clean clone of commit
+70bacc4 (every configuration in `signoff/`), which took 33.5 minutes on 8
+cores, 31 of them in the macro's `signoff run` (24 in its rows, 7 in its
+planted faults). That is over the 30 minutes that the run should stay
+under. Since then the comparator bench and the model's ramp runs use the
+KLU solver, the model and threshold benches run more points at once, and
+the trim runs no point twice, to bring the whole run under 30 minutes. In the macro's
+configuration the OTA, the composite resistor, the ramp capacitors and the
+comparators are simulated from their extracted layouts, with capacitance
+only, and the tap string, bias, ramp cell, latch, clock driver and power
+switch from their schematics with junction areas and estimated wire loads
+("extracted core" below). The model rows come from the real-number model,
+whose parameters are block runs of the extracted core at the same corner.
+Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high)
+and fast (ff, 1.98 V, 125 C, res and cap low). The trim is applied at 27 C
+and 1.8 V of each corner, and gave frequency and tap codes 47 and 21 at tt,
+1 and 23 at slow and 119 and 21 at fast, the same on the transistors and on
+the model. The table is printed by `tools/results_table.py` from the run's
+`values.csv`, and `doc/datasheet.md` holds the same table with the plots.
 
-| row | limit | tt | slow | fast | bench |
-|---|---|---|---|---|---|
-| trimmed frequency error | ±0.5% | +0.05% | +0.13% | no figure | trim |
-| codes (frequency, tap) | | 47, 21 | 1, 23 | | trim |
-| drift over temperature and supply | ±2% | +1.30% | +1.97% | no figure | trim |
-| untrimmed frequency sigma, codes 51 and 12 | 1.2% | 0.94% (30 samples) | | | oscillator |
-| comparator delay at 1 V/us | 10 ns | 26.4 ns | 33.0 ns | 26.1 ns | comparator |
-| comparator offset sigma | 2 mV | 1.57 mV (30 samples) | | | comparator |
-| OTA loop phase margin | 60 deg | 85.1 deg | 91.9 deg | 76.7 deg | ota |
-| bias start-up | 1 us | 0.56 us | 0.33 us | 0.71 us | bias |
-| enable to clock_ready | 5 us | 3.96 us | 4.30 us | 3.20 us | wakeup |
-| runt pulses | 0 | 0 | 0 | 0 | wakeup |
-| first period after ready | ±1% | +0.003% | +0.002% | +0.001% | wakeup |
-| repeat wake-up spread | 50 ns | 6.2 ns | 1.3 ns | 1.1 ns | wakeup |
-| active current | 100 uA | 84.8 uA | | | supply |
-| power-down current (125 C) | 1000 nA | | | 108.5 nA | supply |
-| duty cycle (stretch) | 50 ±2% | 50.05% | 49.98% | 50.05% | oscillator |
-| dead-state recovery, periods | at least 3 | 5 | 4 | 6 | deadlock |
-| gate-level early ready, runts, ready drops | 0 | 0, 0, 0 | 1, 23, 0 | 0, 0, 0 | wakeup_gates |
-| threshold change at the crossing | 1 mV | 0.90 mV | 0.73 mV | 1.06 mV | threshold |
-| V1 at 1.5 us against settled | 0.2% | 0.24% | 0.56% | 0.07% | threshold |
+| row | limit | tt | slow | fast | status | source | bench |
+|---|---|---|---|---|---|---|---|
+| trimmed_frequency | ±0.5% | 0.00163 | 0.09693 | 0.08279 | met | extracted core | trim |
+| trimmed_frequency_typical | ±0.5% | 0.00163 |  |  | met | extracted core | trim |
+| drift | ±2% | 1.338 | 1.987 | -0.7677 | met | extracted core | trim |
+| untrimmed_sigma, 30 samples | at most 0.012 | 0.009399 |  |  | met | extracted core | oscillator |
+| trim_range | at least 25% | 25.79 | 25.91 | 25.64 | met | model | model |
+| trim_step | at most 0.6% | 0.5524 | 0.5558 | 0.5482 | met | model | model |
+| trim_monotonic | at least 0% | 0.3084 | 0.3011 | 0.3138 | met | model | model |
+| model_agreement | ±0.5% | -0.1208 | -0.2199 | 0.0176 | met | model against extracted core | model |
+| comparator_delay | at most 10 ns | 26.42 | 32.97 | 26.14 | missed | extracted core | comparator |
+| comparator_offset_sigma, 30 samples | at most 2 mV | 1.575 |  |  | met | extracted core | comparator |
+| ota_phase_margin | at least 60 deg | 85.14 | 91.88 | 76.68 | met | extracted core | ota |
+| bias_startup | at most 1 us | 0.5626 | 0.3288 | 0.7081 | met | schematic | bias |
+| wakeup_time | at most 5 us | 3.962 | 4.297 | 3.205 | met | extracted core | wakeup |
+| runt_pulses | at most 0 | 0 | 0 | 0 | met | extracted core | wakeup |
+| first_period | ±1% | 0.0024 | -0.0048 | 0.0011 | met | extracted core | wakeup |
+| active_current | at most 100 uA | 84.91 |  |  | met | extracted core | supply |
+| powerdown_current | at most 1000 nA |  |  | 108.6 | met | extracted core | supply |
+| qualifier_bench | at most 0 | 0 |  |  | met | RTL and model | qualifier |
+| qualifier_reset | at most 0 | 0 |  |  | met | RTL | qualifier |
+| flow_violations | at most 0 | 0 |  |  | met | routed gates | flow |
+| setup_slack_slow | at least 0 ns | 122.6 |  |  | met | routed gates | flow |
+| hold_slack_slow | at least 0 ns | 0.3304 |  |  | met | routed gates | flow |
+| setup_slack_fast | at least 0 ns | 123.9 |  |  | met | routed gates | flow |
+| hold_slack_fast | at least 0 ns | 0.1138 |  |  | met | routed gates | flow |
+| duty_cycle (stretch) | 48 to 52% | 50.01 | 49.99 | 50 | met | extracted core | oscillator |
+| cycle_jitter (stretch) | at most 0.1% | 0.07168 | 0.05856 | 0.09336 | met | extracted core | jitter |
+| dead_state_recovery | at least 3 | 5 | 4 | 6 | met | extracted core | deadlock |
+| wakeup_repeat | at most 50 ns | 6.09 | 2.38 | 1.04 | met | extracted core | wakeup |
+| gate_level_early_ready | at most 0 | 0 | 0 | 0 | met | extracted core | wakeup_gates |
+| gate_level_runt_pulses | at most 0 | 0 | 0 | 0 | met | extracted core | wakeup_gates |
+| gate_level_ready_drops | at most 0 | 0 | 0 | 0 | met | extracted core | wakeup_gates |
+| threshold_at_crossing | at most 1 mV | 0.8972 | 0.726 | 1.051 | missed | extracted core | threshold |
+| v1_settling | at most 0.2% | 0.2418 | 0.5527 | 0.0714 | missed | extracted core | threshold |
 
 The drawn blocks in their own configurations, on the extracted layout
 alone:
@@ -134,13 +161,9 @@ alone:
 | comparator | ![comparator](doc/plots/layout_comparator.png) |
 
 The comparator delay misses its limit by a factor of about three, and the
-wiring of the drawn pair adds about 9 ns to the schematic's 16 ns. At fast,
-one drift point of the trim, and at slow, the gate-level wake-up, met a
-latch event that a finer time step removes (`doc/notes/timestep.rst`), so
-the trim gives no figure at fast. The threshold change at fast and V1's
-settling at slow are open too. `signoff/pending` lists these with their
-reasons, together with the parts not built yet (the real-number model, the
-logic bench, the flow, the jitter estimate, the datasheet) and the bias
+wiring of the drawn pair adds about 9 ns to the schematic's 16 ns. The
+threshold change at the crossing misses at fast and V1's settling at slow.
+`signoff/pending` lists these with their reasons, together with the bias
 start-up at the fast and cold crossing, found outside CI. The design notes
 in `doc/notes/` give the causes and the attempts.
 
@@ -148,9 +171,10 @@ Tools
 -----
 
 The project needs `signoff`, the sign-off command installed on the machine,
-with ngspice 45, Icarus Verilog 13, xschem 3.4, Magic, Yosys, the SKY130 kit
-under `$PDK_ROOT`, GNU make and Python 3 with NumPy and pytest. The layout
-pictures need KLayout's Python module. `signoff` judges every row of the
+with ngspice 45, Icarus Verilog 13, xschem 3.4, Magic, Yosys, OpenROAD with
+the stock ORFS flow under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, GNU
+make and Python 3 with NumPy, pytest and matplotlib. The layout pictures and
+block areas need KLayout's Python module. `signoff` judges every row of the
 specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failure is on the pending list.
 
@@ -158,8 +182,13 @@ Two commands do the set-up and the work on a fresh machine:
 
 ```sh
 make trim     # trims the whole circuit at the typical corner and prints codes and frequency
+make model    # block runs, the real-number model and the same trim on it at the typical corner, checked against one transistor run
 make test     # builds the qualifier, runs its testbench and the Python tests
 ```
+
+`make model` prints the model's codes, its range and steps over all 128
+codes, and its error against the transistors; the model's parameters and
+its period table are left in the run folder that it names.
 
 The whole sign-off is `make signoff` (or `signoff run signoff/festrimclock.toml`),
 and `.ci/run` runs every configuration in `signoff/` after the tests. Two

@@ -1,0 +1,209 @@
+festrimclock datasheet
+======================
+
+festrimclock is a trimmed 1.000 MHz RC relaxation oscillator for SKY130,
+delivered as a hard macro at transistor level. Two ramp capacitors are
+charged in turn by a current set by V1 (0.5 V from a res_high_po string on
+vref) across a composite resistor. Two comparators and an SR latch turn the
+ramps into clock_raw, and a wake-up qualifier lets the clock out only after
+it has settled. The frequency code (7 bits) sets the trim array. The tap
+code (5 bits) sets the gate of an nfet_01v8 in weak inversion at the array's
+grounded end, whose current rises when hot and cancels the rest of the
+loop's temperature coefficient. A two-temperature trim at 27 C and 125 C
+sets both codes.
+
+Pins
+----
+
+| pin | direction | range | function |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | core, comparators, output driver |
+| vss | supply | 0 V | ground |
+| vref | input | 1.2 V | reference for the tap string, about 17 uA while enabled, none while off |
+| enable | input | 0 V or vdd | active high |
+| f[6:0] | input | 0 V or vdd | frequency code, static |
+| t[4:0] | input | 0 V or vdd | gate tap code, static |
+| clock_out | output | 0 V to vdd | gated clock, low while clock_ready is low |
+| clock_ready | output | 0 V to vdd | high while clock_out runs |
+
+The code pins must be static while enable is high. A change of f or t
+while running moves the frequency at once and can give one short phase.
+
+Operating conditions
+--------------------
+
+| condition | range |
+|---|---|
+| supply vdd | 1.62 to 1.98 V |
+| junction temperature | -40 to 125 C |
+| vref | 1.2 V, source impedance up to 1 kOhm |
+| load on clock_out | 0.5 pF |
+| process | SKY130 tt, ss and ff, with the resistor and capacitor corners |
+
+Operation
+---------
+
+Enable high turns on the bias, the string, the OTA and the comparators.
+The SR latch is held in reset until the switched supply is up, so that every
+wake-up starts from the same state. After the first rising edge of
+clock_raw the qualifier counts two cycles, raises clock_ready, and opens the
+output gate on the next falling edge, so the first pulse of clock_out is
+whole. Enable low clears clock_ready at once. The output gate closes only on
+a falling edge of clock_raw, and the core is held on until then, so no
+pulse is cut whatever the phase of enable. With the core off, both ramps are
+shorted, every bias node is parked and the latch is held in reset.
+
+![wake-up at tt](plots/wakeup.png)
+
+The wake-up above is the first run of the wakeup bench at tt (codes set
+first, d_cosim qualifier), from `.ci/run` on a clean clone of commit 70bacc4.
+
+Trim
+----
+
+A part is trimmed by measuring its own frequency at 27 C and 1.8 V and at
+125 C, in three steps (`festrimclock/trim.py`):
+
+1. Frequency code from two runs at codes 16 and 64, with the period linear
+   in the code (1/f = a + b code), confirmed at the neighbours.
+2. Tap code from runs at 27 C and 125 C. The taps are scanned at 0, 8, 16,
+   24 and 31, the extremum of the 125 C offset is located, and the design
+   offset below is bracketed on the branch where a higher tap raises
+   f(125 C)/f(27 C), refined, and confirmed with its neighbours.
+3. Frequency code again at 27 C with the chosen tap.
+
+| corner | design offset f(125 C)/f(27 C) - 1 |
+|---|---|
+| tt | 0.00% |
+| slow | +0.05% |
+| fast | -0.45% |
+
+The offsets centre the bow of the drift between -40 and 125 C. They come
+from whole-circuit runs at each corner (`doc/notes/temperature_compensation.rst`).
+
+The same steps run on the transistors (trim bench) and on the real-number
+model (model bench, all 128 frequency codes and all 32 taps), with these
+codes:
+
+| corner | transistor trim (frequency, tap) | trimmed frequency, transistors | model trim (frequency, tap) | model at its codes |
+|---|---|---|---|---|
+| tt | 47, 21 | 1.00002 MHz | 47, 21 | 0.99881 MHz |
+| slow | 1, 23 | 1.00097 MHz | 1, 23 | 0.99877 MHz |
+| fast | 119, 21 | 1.00083 MHz | 119, 21 | 1.00100 MHz |
+
+The model's trim chose the same codes as the transistor trim at every
+corner. At slow the trimmed code is 1, so the slow corner has about 0.7% of
+frequency range left at code 0 (1.0066 MHz at tap 23).
+
+![frequency against code](plots/code.png)
+
+![frequency against temperature after trim](plots/drift.png)
+
+The drift is mostly a supply effect: from 1.62 to 1.98 V the frequency
+rises by about 2.3% at tt and 3.7% at slow at the trimmed codes, and the
+slow corner's worst point (+1.99% at -40 C and 1.98 V) is close to the
+limit. The plots come from the same run (`make plots` reads its folders).
+
+Results
+-------
+
+Every row of the specification, from `.ci/run` on a clean clone of commit 70bacc4. "extracted core" means that the
+OTA, composite resistor, ramp capacitors and comparators are simulated from
+their extracted layouts (capacitance only) and the tap string, bias, ramp
+cell, latch, clock driver and power switch from their schematics with
+junction areas and estimated wire loads. "model" is the real-number model
+with parameters from block runs of the extracted core at the same corner.
+Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high)
+and fast (ff, 1.98 V, 125 C, res and cap low).
+
+| row | limit | tt | slow | fast | status | source | bench |
+|---|---|---|---|---|---|---|---|
+| trimmed_frequency | ±0.5% | 0.00163 | 0.09693 | 0.08279 | met | extracted core | trim |
+| trimmed_frequency_typical | ±0.5% | 0.00163 |  |  | met | extracted core | trim |
+| drift | ±2% | 1.338 | 1.987 | -0.7677 | met | extracted core | trim |
+| untrimmed_sigma, 30 samples | at most 0.012 | 0.009399 |  |  | met | extracted core | oscillator |
+| trim_range | at least 25% | 25.79 | 25.91 | 25.64 | met | model | model |
+| trim_step | at most 0.6% | 0.5524 | 0.5558 | 0.5482 | met | model | model |
+| trim_monotonic | at least 0% | 0.3084 | 0.3011 | 0.3138 | met | model | model |
+| model_agreement | ±0.5% | -0.1208 | -0.2199 | 0.0176 | met | model against extracted core | model |
+| comparator_delay | at most 10 ns | 26.42 | 32.97 | 26.14 | missed | extracted core | comparator |
+| comparator_offset_sigma, 30 samples | at most 2 mV | 1.575 |  |  | met | extracted core | comparator |
+| ota_phase_margin | at least 60 deg | 85.14 | 91.88 | 76.68 | met | extracted core | ota |
+| bias_startup | at most 1 us | 0.5626 | 0.3288 | 0.7081 | met | schematic | bias |
+| wakeup_time | at most 5 us | 3.962 | 4.297 | 3.205 | met | extracted core | wakeup |
+| runt_pulses | at most 0 | 0 | 0 | 0 | met | extracted core | wakeup |
+| first_period | ±1% | 0.0024 | -0.0048 | 0.0011 | met | extracted core | wakeup |
+| active_current | at most 100 uA | 84.91 |  |  | met | extracted core | supply |
+| powerdown_current | at most 1000 nA |  |  | 108.6 | met | extracted core | supply |
+| qualifier_bench | at most 0 | 0 |  |  | met | RTL and model | qualifier |
+| qualifier_reset | at most 0 | 0 |  |  | met | RTL | qualifier |
+| flow_violations | at most 0 | 0 |  |  | met | routed gates | flow |
+| setup_slack_slow | at least 0 ns | 122.6 |  |  | met | routed gates | flow |
+| hold_slack_slow | at least 0 ns | 0.3304 |  |  | met | routed gates | flow |
+| setup_slack_fast | at least 0 ns | 123.9 |  |  | met | routed gates | flow |
+| hold_slack_fast | at least 0 ns | 0.1138 |  |  | met | routed gates | flow |
+| duty_cycle (stretch) | 48 to 52% | 50.01 | 49.99 | 50 | met | extracted core | oscillator |
+| cycle_jitter (stretch) | at most 0.1% | 0.07168 | 0.05856 | 0.09336 | met | extracted core | jitter |
+| dead_state_recovery | at least 3 | 5 | 4 | 6 | met | extracted core | deadlock |
+| wakeup_repeat | at most 50 ns | 6.09 | 2.38 | 1.04 | met | extracted core | wakeup |
+| gate_level_early_ready | at most 0 | 0 | 0 | 0 | met | extracted core | wakeup_gates |
+| gate_level_runt_pulses | at most 0 | 0 | 0 | 0 | met | extracted core | wakeup_gates |
+| gate_level_ready_drops | at most 0 | 0 | 0 | 0 | met | extracted core | wakeup_gates |
+| threshold_at_crossing | at most 1 mV | 0.8972 | 0.726 | 1.051 | missed | extracted core | threshold |
+| v1_settling | at most 0.2% | 0.2418 | 0.5527 | 0.0714 | missed | extracted core | threshold |
+
+The comparator delay misses its limit by a factor of about three
+(`doc/notes/comparator.rst` gives the attempts), the threshold change at the
+crossing misses by 5% at fast, and V1 has not settled 1.5 us after enable at
+slow (`doc/notes/tap_string.rst`).
+`signoff/pending` lists them with their reasons. The cycle jitter is an
+estimate from .noise, because ngspice has no periodic noise analysis
+(`doc/notes/jitter.rst`).
+
+Output
+------
+
+clock_out driven by the clock driver alone into 0.5 pF, from a 1 ns edge on
+clock_raw (`signoff sim signoff/festrimclock.toml clock_output --corner
+CORNER`, schematic with the driver's estimated wire loads):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| rise time, 10 to 90% | 0.21 ns | 0.33 ns | 0.19 ns |
+| fall time, 90 to 10% | 0.13 ns | 0.15 ns | 0.14 ns |
+| high level | vdd | vdd | vdd |
+| low level | 0 V | 0 V | 0 V |
+
+Integration
+-----------
+
+The macro is the SPICE subcircuit `festrimclock` in `spice/festrimclock.spice`
+(ports vdd vss vref enable f0 to f6 t0 to t4 clock_out clock_ready), which
+includes the core and one view of the qualifier. `cells/festrimclock.sym` is
+its xschem symbol, and `cells/festrimclock_tb.sch` is a testbench schematic
+that places it (`make integration` netlists it and runs
+`benches/integration.sp` at tt).
+
+Area
+----
+
+Bounding boxes of the drawn blocks (`make block-area`). The macro holds two
+comparators. The tap string, bias, ramp cell, latch, clock driver, power
+switch and qualifier are not drawn yet, so no macro outline is given. The
+qualifier alone is placed and routed by the stock OpenROAD flow in a
+50 um by 50 um die (`flow/`).
+
+| block | width (um) | height (um) | area (um2) |
+|---|---|---|---|
+| OTA | 193.56 | 58.67 | 11356 |
+| composite resistor | 190.26 | 142.40 | 27093 |
+| ramp capacitors | 131.36 | 28.80 | 3783 |
+| comparator | 179.38 | 80.95 | 14521 |
+
+| OTA | composite resistor |
+|---|---|
+| ![OTA](plots/layout_ota.png) | ![composite resistor](plots/layout_composite_resistor.png) |
+
+| ramp capacitors | comparator |
+|---|---|
+| ![ramp capacitors](plots/layout_ramp_capacitor.png) | ![comparator](plots/layout_comparator.png) |
