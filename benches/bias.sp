@@ -18,7 +18,10 @@ xload_comp_b comp_b_diode comp_b_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l
 
 .control
 save i(vsense_ota) i(vsense_comp_a) i(vsense_comp_b)
-tran 1n 4u
+* Steps of 1 ns integrate the diode loads' approach wrongly, and the current
+* then creeps for microseconds after the gates have settled
+* (doc/notes/crossings.rst); 0.1 ns agrees with 0.02 ns within 0.04 us.
+tran 0.1n 4u 0 0.1n
 let current = i(vsense_ota)
 meas tran final avg current from=3.5u to=4u
 if final > 0

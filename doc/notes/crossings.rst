@@ -54,7 +54,11 @@ What the crossings show:
   into the bench's diode loads keeps creeping, and a rerun of the same deck
   with a 2 ns maximum step gives 2.49 us and a creep in the other
   direction, so part of this figure is the integration of a very slow mode
-  rather than the circuit. It is listed in ``signoff/pending``.
+  rather than the circuit. The same decks with a 0.1 ns maximum step gave
+  0.21, 0.26 and 0.34 us, and 0.05 and 0.02 ns agree with 0.1 ns within
+  0.04 us at the corners, so the creep was the 1 ns step's integration of
+  the diode loads and not the circuit. The bias bench now steps at 0.1 ns
+  (3 to 4 s a corner), and all three cases meet the 1 us.
 - The oscillator bench gives no figure at slow_hot and fast_passives_high:
   at the nominal codes the period there is about 1.5 us, and its 10 us
   transient holds only three periods after the third rising edge. The

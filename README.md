@@ -141,6 +141,12 @@ the model. The table is printed by `tools/results_table.py` from the run's
 | threshold_at_crossing | at most 1 mV | 0.8972 | 0.726 | 1.051 | missed | extracted core | threshold |
 | v1_settling | at most 0.2% | 0.2418 | 0.5527 | 0.0714 | missed | extracted core | threshold |
 
+The bias bench has since moved to a 0.1 ns maximum step, because its 1 ns
+step integrated the diode loads' approach wrongly (`doc/notes/crossings.rst`).
+At that step `signoff sim signoff/festrimclock.toml bias --corner CORNER`
+gives 0.245, 0.273 and 0.247 us of bias start-up at tt, slow and fast
+(schematic), where the table's 1 ns run read 0.56, 0.33 and 0.71 us.
+
 The drawn blocks in their own configurations, on the extracted layout
 alone:
 
@@ -163,9 +169,8 @@ alone:
 The comparator delay misses its limit by a factor of about three, and the
 wiring of the drawn pair adds about 9 ns to the schematic's 16 ns. The
 threshold change at the crossing misses at fast and V1's settling at slow.
-`signoff/pending` lists these with their reasons, together with the bias
-start-up at the fast and cold crossing, found outside CI. The design notes
-in `doc/notes/` give the causes and the attempts.
+`signoff/pending` lists these with their reasons, and the design notes in
+`doc/notes/` give the causes and the attempts.
 
 Tools
 -----

@@ -152,6 +152,12 @@ and fast (ff, 1.98 V, 125 C, res and cap low).
 | threshold_at_crossing | at most 1 mV | 0.8972 | 0.726 | 1.051 | missed | extracted core | threshold |
 | v1_settling | at most 0.2% | 0.2418 | 0.5527 | 0.0714 | missed | extracted core | threshold |
 
+The bias bench has since moved to a 0.1 ns maximum step, because its 1 ns
+step integrated the diode loads' approach wrongly (`doc/notes/crossings.rst`).
+At that step `signoff sim signoff/festrimclock.toml bias --corner CORNER`
+gives 0.245, 0.273 and 0.247 us of bias start-up at tt, slow and fast
+(schematic), where the table's 1 ns run read 0.56, 0.33 and 0.71 us.
+
 The comparator delay misses its limit by a factor of about three
 (`doc/notes/comparator.rst` gives the attempts), the threshold change at the
 crossing misses by 5% at fast, and V1 has not settled 1.5 us after enable at
