@@ -86,12 +86,15 @@ Results
 -------
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-70bacc4 (every configuration in `signoff/`), which took 33.5 minutes on 8
-cores, 31 of them in the macro's `signoff run` (24 in its rows, 7 in its
-planted faults). That is over the 30 minutes that the run should stay
-under. Since then the comparator bench and the model's ramp runs use the
-KLU solver, the model and threshold benches run more points at once, and
-the trim runs no point twice, to bring the whole run under 30 minutes. In the macro's
+38e77c5 (every configuration in `signoff/`), which took 32.7 minutes on 8
+cores: 2.3 to build and judge the comparator and composite resistor, 25.6
+in the macro's rows, 4.6 in its planted faults and 0.2 for the OTA and ramp
+capacitors. That is over the 30 minutes that the run should stay under. The
+three trims (18 to 21 minutes each) and the wakeup bench dominate it while
+every core is busy, and the target stands in `signoff/pending`. An earlier
+run of commit 70bacc4 took 33.5 minutes, before the comparator bench and
+the model's ramp runs moved to the KLU solver and the trim stopped running
+a point twice. In the macro's
 configuration the OTA, the composite resistor, the ramp capacitors and the
 comparators are simulated from their extracted layouts, with capacitance
 only, and the tap string, bias, ramp cell, latch, clock driver and power
@@ -101,8 +104,8 @@ whose parameters are block runs of the extracted core at the same corner.
 Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high)
 and fast (ff, 1.98 V, 125 C, res and cap low). The trim is applied at 27 C
 and 1.8 V of each corner, and gave frequency and tap codes 47 and 21 at tt,
-1 and 23 at slow and 119 and 21 at fast, the same on the transistors and on
-the model. The table is printed by `tools/results_table.py` from the run's
+1 and 23 at slow and 119 and 21 at fast on the transistors. The same trim on
+the model chose the same codes at slow and fast, and 49 and 22 at tt. The table is printed by `tools/results_table.py` from the run's
 `values.csv`, and `doc/datasheet.md` holds the same table with the plots.
 
 | row | limit | tt | slow | fast | status | source | bench |
@@ -111,14 +114,14 @@ the model. The table is printed by `tools/results_table.py` from the run's
 | trimmed_frequency_typical | ±0.5% | 0.00163 |  |  | met | extracted core | trim |
 | drift | ±2% | 1.338 | 1.987 | -0.7677 | met | extracted core | trim |
 | untrimmed_sigma, 30 samples | at most 0.012 | 0.009399 |  |  | met | extracted core | oscillator |
-| trim_range | at least 25% | 25.79 | 25.91 | 25.64 | met | model | model |
-| trim_step | at most 0.6% | 0.5524 | 0.5558 | 0.5482 | met | model | model |
-| trim_monotonic | at least 0% | 0.3084 | 0.3011 | 0.3138 | met | model | model |
-| model_agreement | ±0.5% | -0.1208 | -0.2199 | 0.0176 | met | model against extracted core | model |
+| trim_range | at least 25% | 25.8 | 25.92 | 25.63 | met | model | model |
+| trim_step | at most 0.6% | 0.5527 | 0.5561 | 0.548 | met | model | model |
+| trim_monotonic | at least 0% | 0.3085 | 0.3012 | 0.3137 | met | model | model |
+| model_agreement | ±0.5% | -0.1031 | -0.219 | -0.0021 | met | model against extracted core | model |
 | comparator_delay | at most 10 ns | 26.42 | 32.97 | 26.14 | missed | extracted core | comparator |
 | comparator_offset_sigma, 30 samples | at most 2 mV | 1.575 |  |  | met | extracted core | comparator |
 | ota_phase_margin | at least 60 deg | 85.14 | 91.88 | 76.68 | met | extracted core | ota |
-| bias_startup | at most 1 us | 0.5626 | 0.3288 | 0.7081 | met | schematic | bias |
+| bias_startup | at most 1 us | 0.2453 | 0.2735 | 0.2469 | met | schematic | bias |
 | wakeup_time | at most 5 us | 3.962 | 4.297 | 3.205 | met | extracted core | wakeup |
 | runt_pulses | at most 0 | 0 | 0 | 0 | met | extracted core | wakeup |
 | first_period | ±1% | 0.0024 | -0.0048 | 0.0011 | met | extracted core | wakeup |
@@ -140,12 +143,6 @@ the model. The table is printed by `tools/results_table.py` from the run's
 | gate_level_ready_drops | at most 0 | 0 | 0 | 0 | met | extracted core | wakeup_gates |
 | threshold_at_crossing | at most 1 mV | 0.8972 | 0.726 | 1.051 | missed | extracted core | threshold |
 | v1_settling | at most 0.2% | 0.2418 | 0.5527 | 0.0714 | missed | extracted core | threshold |
-
-The bias bench has since moved to a 0.1 ns maximum step, because its 1 ns
-step integrated the diode loads' approach wrongly (`doc/notes/crossings.rst`).
-At that step `signoff sim signoff/festrimclock.toml bias --corner CORNER`
-gives 0.245, 0.273 and 0.247 us of bias start-up at tt, slow and fast
-(schematic), where the table's 1 ns run read 0.56, 0.33 and 0.71 us.
 
 The drawn blocks in their own configurations, on the extracted layout
 alone:

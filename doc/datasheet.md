@@ -56,7 +56,7 @@ shorted, every bias node is parked and the latch is held in reset.
 ![wake-up at tt](plots/wakeup.png)
 
 The wake-up above is the first run of the wakeup bench at tt (codes set
-first, d_cosim qualifier), from `.ci/run` on a clean clone of commit 70bacc4.
+first, d_cosim qualifier), from `.ci/run` on a clean clone of commit 38e77c5.
 
 Trim
 ----
@@ -85,15 +85,18 @@ The same steps run on the transistors (trim bench) and on the real-number
 model (model bench, all 128 frequency codes and all 32 taps), with these
 codes:
 
-| corner | transistor trim (frequency, tap) | trimmed frequency, transistors | model trim (frequency, tap) | model at its codes |
+| corner | transistor trim (frequency, tap) | trimmed frequency, transistors | model trim (frequency, tap) | model, and transistors, at the model's codes |
 |---|---|---|---|---|
-| tt | 47, 21 | 1.00002 MHz | 47, 21 | 0.99881 MHz |
-| slow | 1, 23 | 1.00097 MHz | 1, 23 | 0.99877 MHz |
-| fast | 119, 21 | 1.00083 MHz | 119, 21 | 1.00100 MHz |
+| tt | 47, 21 | 1.00002 MHz | 49, 22 | 0.99905 MHz, 1.00008 MHz |
+| slow | 1, 23 | 1.00097 MHz | 1, 23 | 0.99878 MHz, 1.00097 MHz |
+| fast | 119, 21 | 1.00083 MHz | 119, 21 | 1.00081 MHz, 1.00083 MHz |
 
-The model's trim chose the same codes as the transistor trim at every
-corner. At slow the trimmed code is 1, so the slow corner has about 0.7% of
-frequency range left at code 0 (1.0066 MHz at tap 23).
+The model's trim chose the transistor trim's codes at slow and fast. At tt
+it chose frequency code 49 and tap 22 where the transistor trim chose 47
+and 21: its 125 C offset crosses the design offset between taps 21 and 22,
+and the transistors at the model's codes run at 1.00008 MHz, so both
+choices trim within 0.01%. At slow the trimmed code is 1, so the slow
+corner has about 0.7% of frequency range left at code 0 (1.0066 MHz at tap 23).
 
 ![frequency against code](plots/code.png)
 
@@ -107,7 +110,7 @@ limit. The plots come from the same run (`make plots` reads its folders).
 Results
 -------
 
-Every row of the specification, from `.ci/run` on a clean clone of commit 70bacc4. "extracted core" means that the
+Every row of the specification, from `.ci/run` on a clean clone of commit 38e77c5. "extracted core" means that the
 OTA, composite resistor, ramp capacitors and comparators are simulated from
 their extracted layouts (capacitance only) and the tap string, bias, ramp
 cell, latch, clock driver and power switch from their schematics with
@@ -122,14 +125,14 @@ and fast (ff, 1.98 V, 125 C, res and cap low).
 | trimmed_frequency_typical | ±0.5% | 0.00163 |  |  | met | extracted core | trim |
 | drift | ±2% | 1.338 | 1.987 | -0.7677 | met | extracted core | trim |
 | untrimmed_sigma, 30 samples | at most 0.012 | 0.009399 |  |  | met | extracted core | oscillator |
-| trim_range | at least 25% | 25.79 | 25.91 | 25.64 | met | model | model |
-| trim_step | at most 0.6% | 0.5524 | 0.5558 | 0.5482 | met | model | model |
-| trim_monotonic | at least 0% | 0.3084 | 0.3011 | 0.3138 | met | model | model |
-| model_agreement | ±0.5% | -0.1208 | -0.2199 | 0.0176 | met | model against extracted core | model |
+| trim_range | at least 25% | 25.8 | 25.92 | 25.63 | met | model | model |
+| trim_step | at most 0.6% | 0.5527 | 0.5561 | 0.548 | met | model | model |
+| trim_monotonic | at least 0% | 0.3085 | 0.3012 | 0.3137 | met | model | model |
+| model_agreement | ±0.5% | -0.1031 | -0.219 | -0.0021 | met | model against extracted core | model |
 | comparator_delay | at most 10 ns | 26.42 | 32.97 | 26.14 | missed | extracted core | comparator |
 | comparator_offset_sigma, 30 samples | at most 2 mV | 1.575 |  |  | met | extracted core | comparator |
 | ota_phase_margin | at least 60 deg | 85.14 | 91.88 | 76.68 | met | extracted core | ota |
-| bias_startup | at most 1 us | 0.5626 | 0.3288 | 0.7081 | met | schematic | bias |
+| bias_startup | at most 1 us | 0.2453 | 0.2735 | 0.2469 | met | schematic | bias |
 | wakeup_time | at most 5 us | 3.962 | 4.297 | 3.205 | met | extracted core | wakeup |
 | runt_pulses | at most 0 | 0 | 0 | 0 | met | extracted core | wakeup |
 | first_period | ±1% | 0.0024 | -0.0048 | 0.0011 | met | extracted core | wakeup |
@@ -151,12 +154,6 @@ and fast (ff, 1.98 V, 125 C, res and cap low).
 | gate_level_ready_drops | at most 0 | 0 | 0 | 0 | met | extracted core | wakeup_gates |
 | threshold_at_crossing | at most 1 mV | 0.8972 | 0.726 | 1.051 | missed | extracted core | threshold |
 | v1_settling | at most 0.2% | 0.2418 | 0.5527 | 0.0714 | missed | extracted core | threshold |
-
-The bias bench has since moved to a 0.1 ns maximum step, because its 1 ns
-step integrated the diode loads' approach wrongly (`doc/notes/crossings.rst`).
-At that step `signoff sim signoff/festrimclock.toml bias --corner CORNER`
-gives 0.245, 0.273 and 0.247 us of bias start-up at tt, slow and fast
-(schematic), where the table's 1 ns run read 0.56, 0.33 and 0.71 us.
 
 The comparator delay misses its limit by a factor of about three
 (`doc/notes/comparator.rst` gives the attempts), the threshold change at the
