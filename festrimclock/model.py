@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from festrimclock import ngspice, trim
-from festrimclock.extract import ExtractionError, period_and_duty
+from festrimclock.extract import ExtractionError
 from festrimclock.trim import Point, TrimError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,7 +30,7 @@ V1_UNITS = 60
 DRAIN_REFERENCE = 0.3           # V, drain voltage of the device current table
 SWITCH_SOURCE = 0.4             # V, about the middle of the array at the nominal tap
 START_NS = 1200.0               # first clock_raw edge after the core turns on, from the wake-up budget
-WORKERS = 3
+WORKERS = 6                     # block runs at a time; as a planted fault's bench it runs with little beside it
 
 
 class ModelError(RuntimeError):
@@ -115,26 +115,24 @@ def switch_deck(header, netlist, temp):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(header, netlist, temp):
-    """The loop at DC over every tap at three codes, then the mirror at three supplies, ramp A held at V1/2."""
-    lines = opening(f"festrimclock model loop at {temp:g} C", header, netlist, temp, 1.8)
+def loop_deck(header, netlist, temp, code):
+    """The loop at DC over every tap at one code, then the mirror at three supplies, ramp A held at V1/2."""
+    lines = opening(f"festrimclock model loop at {temp:g} C, code {code}", header, netlist, temp, 1.8)
     lines += [LOOP, "vq q 0 0", "vqb qb 0 {vdd}", f"vramp ramp_a 0 {{vref*{V1_UNITS}/{2 * STRING_UNITS}}}",
               "xramp follower_gate r_top ramp_a ramp_b q qb core_on core_off vdd 0 ramp",
               "xcompare_a ramp_a v1 set ibias_comp_a core_on core_off vdd 0 comparator",
               "xcompare_b ramp_b v1 reset ibias_comp_b core_on core_off vdd 0 comparator"]
     lines += code_sources() + [".control"]
     measured = [("top", "v(r_top)"), ("bottom", "v(xresistor.bit0)"), ("current", "i(vsense)"), ("copy", "i(vramp)")]
-    for code in LOOP_CODES:
-        for tap in trim.TAP_CODES:
-            lines += pins("f", BITS, code, 1.8) + pins("t", 5, tap, 1.8) + ["op"]
-            lines += record([(f"loop_{code}_{tap}_{name}", expression) for name, expression in measured])
-            lines.append("destroy all")
+    for tap in trim.TAP_CODES:
+        lines += pins("f", BITS, code, 1.8) + pins("t", 5, tap, 1.8) + ["op"]
+        lines += record([(f"loop_{code}_{tap}_{name}", expression) for name, expression in measured])
+        lines.append("destroy all")
     for supply_index, supply in enumerate(SUPPLIES):
         lines += [f"alter vsupply dc = {supply}", f"alter von dc = {supply}", f"alter vqb dc = {supply}"]
-        for code in LOOP_CODES:
-            lines += pins("f", BITS, code, supply) + pins("t", 5, REFERENCE_TAP, supply) + ["op"]
-            lines += record([(f"mirror_{supply_index}_{code}_{name}", expression) for name, expression in measured])
-            lines.append("destroy all")
+        lines += pins("f", BITS, code, supply) + pins("t", 5, REFERENCE_TAP, supply) + ["op"]
+        lines += record([(f"mirror_{supply_index}_{code}_{name}", expression) for name, expression in measured])
+        lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -258,7 +256,7 @@ def fit_delay_exponent(ramps, delays):
 # BLOCK RUNS AND PARAMETERS
 
 class Blocks:
-    """The block runs of one corner, two ngspice runs at a time."""
+    """The block runs of one corner, WORKERS ngspice runs at a time."""
 
     def __init__(self, header, netlist, folder, log=print):
         self.header = Path(header).read_text()
@@ -267,24 +265,33 @@ class Blocks:
         self.log = log
 
     def measure(self):
-        # The loop decks are the longest and go first; a ramp run waits only for
-        # the loop deck of its own temperature, which has started by then.
+        # The loop decks are the longest and go first, those at the reference
+        # code before the end codes; a ramp run waits only for the loop deck of
+        # its own temperature and code, which has started by then.
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            loops = {temp: pool.submit(self.static, ("loop", temp)) for temp in TEMPS}
+            order = [REFERENCE_CODE] + [code for code in LOOP_CODES if code != REFERENCE_CODE]
+            loops = {(temp, code): pool.submit(self.loop, temp, code) for code in order for temp in TEMPS}
             statics = {(kind, temp): pool.submit(self.static, (kind, temp)) for kind in ("array", "switch") for temp in TEMPS}
             jobs = [(temp, supply, REFERENCE_CODE) for temp in TEMPS for supply in SUPPLIES]
             jobs += [(27.0, 1.8, code) for code in (0, 127)]
-            ramps = {job: pool.submit(lambda job: self.ramp(job, loops[job[0]].result()), job) for job in jobs}
+            ramps = {job: pool.submit(lambda job: self.ramp(job, loops[(job[0], job[2])].result()), job) for job in jobs}
+            merged = {}
+            for (temp, code), future in loops.items():
+                merged.setdefault(temp, {}).update(future.result())
             return {
                 "array": {temp: statics[("array", temp)].result() for temp in TEMPS},
                 "switch": {temp: statics[("switch", temp)].result() for temp in TEMPS},
-                "loop": {temp: loops[temp].result() for temp in TEMPS},
+                "loop": {temp: merged[temp] for temp in TEMPS},
                 "ramp": {job: future.result() for job, future in ramps.items()},
             }
 
+    def loop(self, temp, code):
+        deck = loop_deck(self.header, self.netlist, temp, code)
+        return simulate_deck(deck, f"loop_{temp:g}C_code{code}", self.folder)
+
     def static(self, job):
         kind, temp = job
-        deck = {"array": array_deck, "switch": switch_deck, "loop": loop_deck}[kind]
+        deck = {"array": array_deck, "switch": switch_deck}[kind]
         return simulate_deck(deck(self.header, self.netlist, temp), f"{kind}_{temp:g}C", self.folder)
 
     def ramp(self, job, loop):
@@ -403,17 +410,32 @@ def run_tool(command, folder, name):
     return result.stdout
 
 
-def tabulate(params_path, points, folder):
-    """Period table of the model in Icarus: {(temp, vdd): array of MHz indexed [freq_code, tap_code]}."""
+def tabulate(params_path, points, folder, groups=4):
+    """Period table of the model in Icarus: {(temp, vdd): array of MHz indexed [freq_code, tap_code]}.
+
+    The points are split into groups, each tabulated by its own vvp run at the
+    same time, and the tables are joined in the points' order.
+    """
     folder = Path(folder)
     program = compile_model(folder)
-    points_path = folder / "points.txt"
-    points_path.write_text("".join(f"{temp:g} {vdd:g}\n" for temp, vdd in points))
+    size = -(-len(points) // groups)
+    chunks = [points[start:start + size] for start in range(0, len(points), size)]
+
+    def one(index):
+        chunk = chunks[index]
+        points_path = folder / f"points_{index}.txt"
+        points_path.write_text("".join(f"{temp:g} {vdd:g}\n" for temp, vdd in chunk))
+        table_path = folder / f"table_{index}.txt"
+        output = run_tool(["vvp", "-n", str(program), f"+model_params={Path(params_path).resolve()}",
+                           f"+points={points_path.resolve()}", f"+table={table_path.resolve()}"], folder, f"vvp_{index}")
+        if f"points = {len(chunk)}" not in output:
+            raise ModelError(f"the model table holds no line 'points = {len(chunk)}', see {folder / f'vvp_{index}.log'}")
+        return table_path.read_text()
+
+    with ThreadPoolExecutor(max_workers=len(chunks)) as pool:
+        parts = list(pool.map(one, range(len(chunks))))
     table_path = folder / "table.txt"
-    output = run_tool(["vvp", "-n", str(program), f"+model_params={Path(params_path).resolve()}",
-                       f"+points={points_path.resolve()}", f"+table={table_path.resolve()}"], folder, "vvp")
-    if f"points = {len(points)}" not in output:
-        raise ModelError(f"the model table holds no line 'points = {len(points)}', see {folder / 'vvp.log'}")
+    table_path.write_text("".join(parts))
     return read_table(table_path, points)
 
 
@@ -449,17 +471,9 @@ def table_points():
 # TRANSISTOR CHECK
 
 class Circuit(trim.Circuit):
-    """The trim bench's circuit, read over two periods so that code 127 at the slow corner fits in 8 us."""
+    """The trim bench's circuit, each point run as long as the model's frequency for it needs."""
 
-    def one(self, point):
-        name = self.name(point)
-        folder = self.folder / name
-        deck = f"festrimclock model check {name}\n" + trim.point_header(self.header, point)
-        deck += f".include {self.netlist}\n" + trim.bench_circuit(point)
-        ngspice.run(deck, "point", folder)
-        wave = ngspice.read_wrdata(folder / "clock_out.txt", ["clock_out"])
-        period, _ = period_and_duty(wave["time"], wave["clock_out"], point.vdd / 2, start=2.5e-6, minimum_periods=2)
-        return 1e-6 / period
+    title = "festrimclock model check"
 
 
 # TRIM ON THE TABLE
@@ -626,7 +640,7 @@ def main():
     room = table[(trim.TRIM_TEMP, trim.TRIM_VDD)][:, tap_code]
     range_pct, step_max, step_min = code_steps(room)
 
-    circuit = Circuit(header, netlist, folder / "circuit", WORKERS)
+    circuit = Circuit(header, netlist, folder / "circuit", WORKERS, expected=lambda point: room[point.freq_code])
     # The trimmed code may be an end code; each distinct point runs once.
     codes = (freq_code, trim.FREQ_CODES[0], trim.FREQ_CODES[-1])
     distinct = sorted(set(codes))

@@ -8,12 +8,13 @@ circuit here and on any other model of the period.
 import os
 import re
 import sys
+import threading
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from festrimclock import ngspice
-from festrimclock.extract import period_and_duty
+from festrimclock.extract import crossings, period_and_duty
 
 Point = namedtuple("Point", "freq_code tap_code temp vdd")
 
@@ -35,6 +36,14 @@ BRANCH_SLOPE = +1
 HOT_OFFSET_PCT = {"tt": 0.0, "slow": 0.05, "fast": -0.45}
 DRIFT_TEMPS = (-40.0, 27.0, 85.0, 125.0)
 DRIFT_VDDS = (1.62, 1.8, 1.98)
+# Each point's period is the mean of two whole cycles from 2 us on. The loop has
+# settled by then: over every point of the three trims, the period read this way
+# lies within 0.003% of the one read over three cycles from 2.5 us in 8 us runs
+# (doc/notes/timestep.rst).
+MEASURE_FROM = 2.0e-6
+MEASURE_PERIODS = 2
+SHORT_STOP = 5.5e-6  # three rising edges after MEASURE_FROM at 0.86 MHz and above
+LONG_STOP = 8.0e-6  # the same down to 0.5 MHz; taken when a short run holds too few edges
 
 
 class TrimError(RuntimeError):
@@ -290,27 +299,54 @@ def point_header(header, point):
 
 
 class Circuit:
-    """Simulates points of the transistor circuit in parallel ngspice runs of one thread each."""
+    """Simulates points of the transistor circuit in parallel ngspice runs of one thread each.
 
-    def __init__(self, header, netlist, folder, workers):
+    A point runs for SHORT_STOP, or longer where expected(point), a frequency in
+    MHz, says that it is slow; a run that holds too few rising edges for the
+    period is run again for LONG_STOP.
+    """
+
+    title = "festrimclock trim point"
+
+    def __init__(self, header, netlist, folder, workers, expected=None):
         self.header = header.read_text()
         self.netlist = netlist
         self.folder = folder
         self.workers = workers
+        self.expected = expected
         self.runs = 0
+        self.long_runs = 0
         self.known = {}
+        self.lock = threading.Lock()
 
     def name(self, point):
         return f"f{point.freq_code:03d}_t{point.tap_code:02d}_{point.temp:g}C_{point.vdd:g}V"
 
-    def one(self, point):
+    def stop_for(self, point):
+        """Transient length: SHORT_STOP, or one and a half periods past the edges that the period needs."""
+        mhz = self.expected(point) if self.expected else None
+        if not mhz:
+            return SHORT_STOP
+        return max(SHORT_STOP, MEASURE_FROM + (MEASURE_PERIODS + 1.5) / (mhz * 1e6))
+
+    def transient(self, point, stop):
         name = self.name(point)
         folder = self.folder / name
-        deck = f"festrimclock trim point {name}\n" + point_header(self.header, point)
-        deck += f".include {self.netlist}\n" + bench_circuit(point)
+        deck = f"{self.title} {name}\n" + point_header(self.header, point)
+        deck += f".include {self.netlist}\n" + bench_circuit(point, stop=f"{stop * 1e6:.6g}u")
         ngspice.run(deck, "point", folder)
         wave = ngspice.read_wrdata(folder / "clock_out.txt", ["clock_out"])
-        period, _ = period_and_duty(wave["time"], wave["clock_out"], point.vdd / 2, start=2.5e-6, minimum_periods=3)
+        return wave["time"], wave["clock_out"]
+
+    def one(self, point):
+        stop = self.stop_for(point)
+        time, clock = self.transient(point, stop)
+        rises = crossings(time, clock, point.vdd / 2)
+        if (rises >= MEASURE_FROM).sum() < MEASURE_PERIODS + 1 and stop < LONG_STOP:
+            with self.lock:
+                self.long_runs += 1
+            time, clock = self.transient(point, LONG_STOP)
+        period, _ = period_and_duty(time, clock, point.vdd / 2, start=MEASURE_FROM, minimum_periods=MEASURE_PERIODS)
         return 1e-6 / period
 
     def __call__(self, points):
@@ -335,6 +371,7 @@ def main():
     for key in ("trimmed_mhz", "freq_error_pct", "drift_pct"):
         print(f"{key} = {result[key]:.5f}")
     print(f"runs = {circuit.runs}")
+    print(f"long_runs = {circuit.long_runs}")
 
 
 if __name__ == "__main__":

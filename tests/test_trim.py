@@ -217,3 +217,45 @@ def test_circuit_runs_each_point_once(tmp_path):
     assert circuit([second]) == [1.3]
     assert calls.count(first) == 1 and calls.count(second) == 1
     assert circuit.runs == 2
+
+
+def square_wave(mhz, stop, vdd=1.8, step=1e-9):
+    """A clock of the given frequency from t = 0 to stop, as time and value arrays."""
+    import numpy as np
+
+    time = np.arange(0.0, stop, step)
+    return time, np.where((time * mhz * 1e6) % 1.0 < 0.5, 0.0, vdd)
+
+
+def circuit_with_clock(tmp_path, mhz, expected=None):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n")
+    circuit = trim.Circuit(header, tmp_path / "netlist.spice", tmp_path, 1, expected)
+    stops = []
+    circuit.transient = lambda point, stop: stops.append(stop) or square_wave(mhz, stop)
+    return circuit, stops
+
+
+def test_a_clock_near_the_target_runs_short(tmp_path):
+    circuit, stops = circuit_with_clock(tmp_path, 0.9)
+    assert circuit([Point(40, 20, 27.0, 1.8)])[0] == pytest.approx(0.9, rel=1e-3)
+    assert stops == [trim.SHORT_STOP] and circuit.long_runs == 0
+
+
+def test_a_slow_clock_is_run_again_for_longer(tmp_path):
+    circuit, stops = circuit_with_clock(tmp_path, 0.6)
+    assert circuit([Point(64, 20, 27.0, 1.8)])[0] == pytest.approx(0.6, rel=1e-3)
+    assert stops == [trim.SHORT_STOP, trim.LONG_STOP] and circuit.long_runs == 1
+
+
+def test_an_expected_slow_clock_runs_long_at_once(tmp_path):
+    circuit, stops = circuit_with_clock(tmp_path, 0.5, expected=lambda point: 0.5)
+    assert circuit([Point(127, 20, 27.0, 1.8)])[0] == pytest.approx(0.5, rel=1e-3)
+    assert len(stops) == 1 and stops[0] > trim.SHORT_STOP and circuit.long_runs == 0
+
+
+def test_a_clock_too_slow_even_for_the_long_run_fails(tmp_path):
+    circuit, stops = circuit_with_clock(tmp_path, 0.3)
+    with pytest.raises(ValueError):
+        circuit([Point(127, 0, 27.0, 1.8)])
+    assert stops == [trim.SHORT_STOP, trim.LONG_STOP]

@@ -111,8 +111,20 @@ code with the corner's ``HOT_OFFSET_PCT``, checks that the -40 C offset moves
 against the 125 C offset at the chosen tap and its neighbours, and takes the
 code again. The range and the steps are those of the model at 27 C and 1.8 V
 at the trimmed tap. The whole-circuit check runs the trim bench's deck
-(``trim.bench_circuit``) at the trimmed codes and at codes 0 and 127, and
-reads two periods from 2.5 us, because code 127 at slow runs near 0.59 MHz.
+(``trim.bench_circuit``) at the trimmed codes and at codes 0 and 127 through
+the trim bench's ``trim.Circuit``, which reads two periods from 2 us. Each
+run lasts as long as the model's frequency at its code needs, one and a half
+periods past the third rising edge after 2 us and at least 5.5 us: code 127
+at slow runs near 0.59 MHz and gets about 7.9 us.
+
+The block runs go six at a time. Each loop deck holds one frequency code (32
+taps and the mirror at three supplies), so that the nine of a corner run
+side by side, and the model's table is written by four vvp runs at once. At
+tt with nothing else running (``signoff sim signoff/festrimclock.toml model
+--corner tt``, schematic with the drawn blocks extracted) the bench took 66 s:
+44 s of block runs, 3 s of table and 19 s of whole-circuit check. As a
+planted fault's bench it runs with little else beside it, two corners at a
+time.
 
 Results
 -------

@@ -25,12 +25,38 @@ bias.
 Transient length of the trim
 ----------------------------
 
-The trim measures the period from 2.5 us on, and needs four rising edges
-there. With 7 us transients the slow corner failed at its first step:
+The trim first measured the period from 2.5 us on, and needed four rising
+edges there. With 7 us transients the slow corner failed at its first step:
 code 96 runs at 0.74 MHz there, and only three rising edges fell between
-2.5 and 7 us. The trim's transients are now 8 us long, the length that the
-run-time budget was set for, and the slow corner trims (``signoff run``,
-schematic).
+2.5 and 7 us. The transients became 8 us long, and the three trims then
+took 18 to 21 minutes each, about a third of the processor time of the
+macro's whole ``signoff run``.
+
+Nearly every point of a trim runs between 0.88 and 1.15 MHz, so most of
+those 8 us only repeat settled periods. We read the 117 waveforms of the
+three trims of one whole run (``signoff run signoff/festrimclock.toml`` on
+commit 0e3a6f4, schematic with the drawn blocks extracted) again, cut at
+earlier times, and compared each period with the one read over three cycles
+from 2.5 us in the whole 8 us:
+
+=========  =======  ======  ==================  ======================
+read from  cycles   cut at  worst difference    points with too few
+                                                edges
+=========  =======  ======  ==================  ======================
+1.5 us     2        6 us    0.020%              0
+2.0 us     2        5.5 us  0.0028%             1
+2.0 us     2        8 us    0.0016%             0
+2.0 us     3        6 us    0.0028%             14
+=========  =======  ======  ==================  ======================
+
+From 1.5 us the loop has not quite settled (V1 still moves, see the V1
+settling row); from 2 us it has. Each point now runs for 5.5 us and reads two
+whole cycles from 2 us, which holds three rising edges down to 0.86 MHz. A
+point with fewer edges there (code 64 at slow, 0.73 MHz, one point of the
+117) runs again for 8 us, and the trim prints how many did as
+``long_runs``. Two cycles more than 5% from their mean still fail the
+point, as a period cut in two by the latch events below would. The model bench's whole-circuit check uses the same runs,
+made as long as the model's frequency for the code needs.
 
 Latch events and the 2 ns step
 ------------------------------
