@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from festrimclock import ngspice  # noqa: E402
+from festrimclock import ngspice, trim  # noqa: E402
 from festrimclock.extract import period_and_duty  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
@@ -44,7 +44,8 @@ def drift_points(folder):
             continue
         temp, vdd = float(match[3]), float(match[4])
         wave = ngspice.read_wrdata(run / "clock_out.txt", ["clock_out"])
-        period, _ = period_and_duty(wave["time"], wave["clock_out"], vdd / 2, start=2.5e-6, minimum_periods=3)
+        period, _ = period_and_duty(wave["time"], wave["clock_out"], vdd / 2, start=trim.MEASURE_FROM,
+                                    minimum_periods=trim.MEASURE_PERIODS)
         points[temp, vdd] = 1e-6 / period
     if (27.0, 1.8) not in points:
         raise PlotError(f"{folder} has no 27 C, 1.8 V run at code {freq_code}, tap {tap_code}")
@@ -106,7 +107,8 @@ def plot_code(spec, out):
             if not match:
                 continue
             wave = ngspice.read_wrdata(run / "clock_out.txt", ["clock_out"])
-            period, _ = period_and_duty(wave["time"], wave["clock_out"], 0.9, start=2.5e-6, minimum_periods=2)
+            period, _ = period_and_duty(wave["time"], wave["clock_out"], 0.9, start=trim.MEASURE_FROM,
+                                        minimum_periods=trim.MEASURE_PERIODS)
             axes.plot(int(match[1]), 1e-6 / period, "o", color=color, markersize=4)
     axes.axhline(1.0, color="0.5", linewidth=0.6)
     axes.set_xlabel("frequency code")

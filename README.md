@@ -86,15 +86,15 @@ Results
 -------
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-38e77c5 (every configuration in `signoff/`), which took 32.7 minutes on 8
-cores: 2.3 to build and judge the comparator and composite resistor, 25.6
-in the macro's rows, 4.6 in its planted faults and 0.2 for the OTA and ramp
-capacitors. That is over the 30 minutes that the run should stay under. The
-three trims (18 to 21 minutes each) and the wakeup bench dominate it while
-every core is busy, and the target stands in `signoff/pending`. An earlier
-run of commit 70bacc4 took 33.5 minutes, before the comparator bench and
-the model's ramp runs moved to the KLU solver and the trim stopped running
-a point twice. In the macro's
+dd13974 (every configuration in `signoff/`), which took 25.5 minutes on 8
+cores: 20.3 in the macro's rows, 2.7 in its planted faults, and 2.6 for the
+build, the tests, the four drawn blocks' configurations (beside the
+qualifier's flow) and the rest of the macro's run. That is under the 30
+minutes that the run should stay under. Earlier runs took 33.5 minutes
+(commit 70bacc4) and 32.7 minutes (commit 38e77c5), when every trim point
+ran for 8 us; the trim and the model's check now read two cycles from 2 us
+in 5.5 us runs (`doc/notes/timestep.rst`), and the model's block runs go six
+at a time. In the macro's
 configuration the OTA, the composite resistor, the ramp capacitors and the
 comparators are simulated from their extracted layouts, with capacitance
 only, and the tap string, bias, ramp cell, latch, clock driver and power
@@ -110,14 +110,14 @@ the model chose the same codes at slow and fast, and 49 and 22 at tt. The table 
 
 | row | limit | tt | slow | fast | status | source | bench |
 |---|---|---|---|---|---|---|---|
-| trimmed_frequency | ±0.5% | 0.00163 | 0.09693 | 0.08279 | met | extracted core | trim |
-| trimmed_frequency_typical | ±0.5% | 0.00163 |  |  | met | extracted core | trim |
-| drift | ±2% | 1.338 | 1.987 | -0.7677 | met | extracted core | trim |
+| trimmed_frequency | ±0.5% | 0.00104 | 0.09754 | 0.08301 | met | extracted core | trim |
+| trimmed_frequency_typical | ±0.5% | 0.00104 |  |  | met | extracted core | trim |
+| drift | ±2% | 1.339 | 1.988 | -0.7679 | met | extracted core | trim |
 | untrimmed_sigma, 30 samples | at most 0.012 | 0.009399 |  |  | met | extracted core | oscillator |
 | trim_range | at least 25% | 25.8 | 25.92 | 25.63 | met | model | model |
 | trim_step | at most 0.6% | 0.5527 | 0.5561 | 0.548 | met | model | model |
 | trim_monotonic | at least 0% | 0.3085 | 0.3012 | 0.3137 | met | model | model |
-| model_agreement | ±0.5% | -0.1031 | -0.219 | -0.0021 | met | model against extracted core | model |
+| model_agreement | ±0.5% | -0.103 | -0.2196 | -0.0023 | met | model against extracted core | model |
 | comparator_delay | at most 10 ns | 26.42 | 32.97 | 26.14 | missed | extracted core | comparator |
 | comparator_offset_sigma, 30 samples | at most 2 mV | 1.575 |  |  | met | extracted core | comparator |
 | ota_phase_margin | at least 60 deg | 85.14 | 91.88 | 76.68 | met | extracted core | ota |

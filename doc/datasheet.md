@@ -56,7 +56,7 @@ shorted, every bias node is parked and the latch is held in reset.
 ![wake-up at tt](plots/wakeup.png)
 
 The wake-up above is the first run of the wakeup bench at tt (codes set
-first, d_cosim qualifier), from `.ci/run` on a clean clone of commit 38e77c5.
+first, d_cosim qualifier), from `.ci/run` on a clean clone of commit dd13974.
 
 Trim
 ----
@@ -87,8 +87,8 @@ codes:
 
 | corner | transistor trim (frequency, tap) | trimmed frequency, transistors | model trim (frequency, tap) | model, and transistors, at the model's codes |
 |---|---|---|---|---|
-| tt | 47, 21 | 1.00002 MHz | 49, 22 | 0.99905 MHz, 1.00008 MHz |
-| slow | 1, 23 | 1.00097 MHz | 1, 23 | 0.99878 MHz, 1.00097 MHz |
+| tt | 47, 21 | 1.00001 MHz | 49, 22 | 0.99905 MHz, 1.00008 MHz |
+| slow | 1, 23 | 1.00098 MHz | 1, 23 | 0.99878 MHz, 1.00098 MHz |
 | fast | 119, 21 | 1.00083 MHz | 119, 21 | 1.00081 MHz, 1.00083 MHz |
 
 The model's trim chose the transistor trim's codes at slow and fast. At tt
@@ -110,7 +110,7 @@ limit. The plots come from the same run (`make plots` reads its folders).
 Results
 -------
 
-Every row of the specification, from `.ci/run` on a clean clone of commit 38e77c5. "extracted core" means that the
+Every row of the specification, from `.ci/run` on a clean clone of commit dd13974. "extracted core" means that the
 OTA, composite resistor, ramp capacitors and comparators are simulated from
 their extracted layouts (capacitance only) and the tap string, bias, ramp
 cell, latch, clock driver and power switch from their schematics with
@@ -121,14 +121,14 @@ and fast (ff, 1.98 V, 125 C, res and cap low).
 
 | row | limit | tt | slow | fast | status | source | bench |
 |---|---|---|---|---|---|---|---|
-| trimmed_frequency | ±0.5% | 0.00163 | 0.09693 | 0.08279 | met | extracted core | trim |
-| trimmed_frequency_typical | ±0.5% | 0.00163 |  |  | met | extracted core | trim |
-| drift | ±2% | 1.338 | 1.987 | -0.7677 | met | extracted core | trim |
+| trimmed_frequency | ±0.5% | 0.00104 | 0.09754 | 0.08301 | met | extracted core | trim |
+| trimmed_frequency_typical | ±0.5% | 0.00104 |  |  | met | extracted core | trim |
+| drift | ±2% | 1.339 | 1.988 | -0.7679 | met | extracted core | trim |
 | untrimmed_sigma, 30 samples | at most 0.012 | 0.009399 |  |  | met | extracted core | oscillator |
 | trim_range | at least 25% | 25.8 | 25.92 | 25.63 | met | model | model |
 | trim_step | at most 0.6% | 0.5527 | 0.5561 | 0.548 | met | model | model |
 | trim_monotonic | at least 0% | 0.3085 | 0.3012 | 0.3137 | met | model | model |
-| model_agreement | ±0.5% | -0.1031 | -0.219 | -0.0021 | met | model against extracted core | model |
+| model_agreement | ±0.5% | -0.103 | -0.2196 | -0.0023 | met | model against extracted core | model |
 | comparator_delay | at most 10 ns | 26.42 | 32.97 | 26.14 | missed | extracted core | comparator |
 | comparator_offset_sigma, 30 samples | at most 2 mV | 1.575 |  |  | met | extracted core | comparator |
 | ota_phase_margin | at least 60 deg | 85.14 | 91.88 | 76.68 | met | extracted core | ota |
