@@ -298,6 +298,18 @@ def point_header(header, point):
     return text
 
 
+def read_clock(folder):
+    """Time and clock_out of a point's run, as written by bench_circuit."""
+    wave = ngspice.read_wrdata(Path(folder) / "clock_out.txt", ["clock_out"])
+    return wave["time"], wave["clock_out"]
+
+
+def clock_mhz(time, clock, vdd):
+    """Frequency in MHz from MEASURE_PERIODS whole cycles of clock_out after MEASURE_FROM."""
+    period, _ = period_and_duty(time, clock, vdd / 2, start=MEASURE_FROM, minimum_periods=MEASURE_PERIODS)
+    return 1e-6 / period
+
+
 class Circuit:
     """Simulates points of the transistor circuit in parallel ngspice runs of one thread each.
 
@@ -335,8 +347,7 @@ class Circuit:
         deck = f"{self.title} {name}\n" + point_header(self.header, point)
         deck += f".include {self.netlist}\n" + bench_circuit(point, stop=f"{stop * 1e6:.6g}u")
         ngspice.run(deck, "point", folder)
-        wave = ngspice.read_wrdata(folder / "clock_out.txt", ["clock_out"])
-        return wave["time"], wave["clock_out"]
+        return read_clock(folder)
 
     def one(self, point):
         stop = self.stop_for(point)
@@ -346,8 +357,7 @@ class Circuit:
             with self.lock:
                 self.long_runs += 1
             time, clock = self.transient(point, LONG_STOP)
-        period, _ = period_and_duty(time, clock, point.vdd / 2, start=MEASURE_FROM, minimum_periods=MEASURE_PERIODS)
-        return 1e-6 / period
+        return clock_mhz(time, clock, point.vdd)
 
     def __call__(self, points):
         """Frequencies of the points in MHz; a point already simulated is not run again."""

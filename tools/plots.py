@@ -13,7 +13,6 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from festrimclock import ngspice, trim  # noqa: E402
-from festrimclock.extract import period_and_duty  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 SUPPLIES = (1.62, 1.8, 1.98)
@@ -43,10 +42,7 @@ def drift_points(folder):
         if not match or (int(match[1]), int(match[2])) != (freq_code, tap_code):
             continue
         temp, vdd = float(match[3]), float(match[4])
-        wave = ngspice.read_wrdata(run / "clock_out.txt", ["clock_out"])
-        period, _ = period_and_duty(wave["time"], wave["clock_out"], vdd / 2, start=trim.MEASURE_FROM,
-                                    minimum_periods=trim.MEASURE_PERIODS)
-        points[temp, vdd] = 1e-6 / period
+        points[temp, vdd] = trim.clock_mhz(*trim.read_clock(run), vdd)
     if (27.0, 1.8) not in points:
         raise PlotError(f"{folder} has no 27 C, 1.8 V run at code {freq_code}, tap {tap_code}")
     return freq_code, tap_code, points
@@ -106,10 +102,8 @@ def plot_code(spec, out):
             match = POINT.match(run.name)
             if not match:
                 continue
-            wave = ngspice.read_wrdata(run / "clock_out.txt", ["clock_out"])
-            period, _ = period_and_duty(wave["time"], wave["clock_out"], 0.9, start=trim.MEASURE_FROM,
-                                        minimum_periods=trim.MEASURE_PERIODS)
-            axes.plot(int(match[1]), 1e-6 / period, "o", color=color, markersize=4)
+            mhz = trim.clock_mhz(*trim.read_clock(run), float(match[4]))
+            axes.plot(int(match[1]), mhz, "o", color=color, markersize=4)
     axes.axhline(1.0, color="0.5", linewidth=0.6)
     axes.set_xlabel("frequency code")
     axes.set_ylabel("frequency (MHz)")
