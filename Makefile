@@ -6,7 +6,7 @@ XSCHEM ?= xschem
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-LEAVES = tap_string bias ota composite_resistor ramp ramp_capacitor comparator sr_latch clock_driver power_switch
+LEAVES = tap_string bias switch_supply ota composite_resistor ramp ramp_capacitor comparator sr_latch clock_driver power_switch
 GENERATED = cells/composite_resistor.sch cells/tap_string.sch
 NETLISTS = $(LEAVES:%=build/cells/%.spice)
 DRAWN = ota ramp_capacitor composite_resistor comparator

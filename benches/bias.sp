@@ -7,14 +7,16 @@ voff_source off_source 0 pwl 0 {vdd} 100n {vdd} 101n 0
 ron on_source core_on 1k
 roff off_source core_off 1k
 
-* LOADS (the diode inputs of the OTA and both comparators)
-xdut ibias_ota ibias_comp_a ibias_comp_b core_on core_off vdd 0 bias
+* LOADS (the diode inputs of the OTA, both comparators and the switch supply)
+xdut ibias_ota ibias_comp_a ibias_comp_b ibias_switch core_on core_off vdd 0 bias
 vsense_ota ota_diode ibias_ota 0
 vsense_comp_a comp_a_diode ibias_comp_a 0
 vsense_comp_b comp_b_diode ibias_comp_b 0
+vsense_switch switch_diode ibias_switch 0
 xload_ota ota_diode ota_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_comp_a comp_a_diode comp_a_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_comp_b comp_b_diode comp_b_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_switch switch_diode switch_diode vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 save i(vsense_ota) i(vsense_comp_a) i(vsense_comp_b)

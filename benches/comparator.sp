@@ -17,8 +17,9 @@ rv1 v1_source inn 1k
 rramp_b 0 ramp_b 1k
 
 * BIAS AND COMPARATORS
-xbias ibias_ota ibias_comp_a ibias_comp_b core_on core_off vdd 0 bias
+xbias ibias_ota ibias_comp_a ibias_comp_b ibias_switch core_on core_off vdd 0 bias
 rota_diode vdd ibias_ota 1k
+rswitch_diode vdd ibias_switch 1k
 xcompare_a inp inn set ibias_comp_a core_on core_off vdd 0 comparator
 xcompare_b ramp_b inn reset ibias_comp_b core_on core_off vdd 0 comparator
 

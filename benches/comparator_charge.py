@@ -33,8 +33,9 @@ def deck(header, vdd, cell, string):
 vsupply vdd 0 {vdd}
 von core_on 0 {vdd}
 voff core_off 0 0
-xbias ibias_ota ibias_a ibias_b core_on core_off vdd 0 bias
+xbias ibias_ota ibias_a ibias_b ibias_switch core_on core_off vdd 0 bias
 rota_diode vdd ibias_ota 1k
+rswitch_diode vdd ibias_switch 1k
 vramp inp 0 pwl 0 0 {RAMP_START} 0 {stop} {V1}
 {threshold}
 xcompare inp inn set ibias_a core_on core_off vdd 0 comparator

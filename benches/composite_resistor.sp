@@ -1,9 +1,11 @@
 festrimclock composite resistor, trim range over all 128 codes
 
 * SUPPLY, TOP AND TAP GATE
-* An ideal 0.5 V source holds r_top in place of the OTA and follower, because
-* this bench judges the resistor alone.
+* Ideal sources hold r_top at 0.5 V in place of the OTA and follower, and the
+* switch drivers at 1.45 V in place of the switch supply, because this bench
+* judges the resistor alone.
 vsupply vdd 0 {vdd}
+vswitch vswitch 0 1.45
 vtop r_top 0 0.5
 vtap tap_source 0 0.6
 rtap tap_source vgate 1k
@@ -24,7 +26,7 @@ rcode4 code4 f4 1k
 rcode5 code5 f5 1k
 rcode6 code6 f6 1k
 
-xresistor r_top vgate f0 f1 f2 f3 f4 f5 f6 vdd 0 composite_resistor
+xresistor r_top vgate f0 f1 f2 f3 f4 f5 f6 vswitch 0 composite_resistor
 
 .control
 op

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "cells"))
 from festrimclock import ngspice  # noqa: E402
-from composite_resistor import BITS, SWITCH_LENGTH, SWITCH_WIDTH, UNIT_OHMS  # noqa: E402
+from composite_resistor import BITS, SWITCH_LENGTH, SWITCH_MODEL, SWITCH_WIDTH, UNIT_OHMS  # noqa: E402
 
 V1 = 0.5
 R_NOMINAL = 250e3
@@ -25,6 +25,7 @@ TARGET_PCT = 1.5                # expected 125 C offset that cancels the rest of
 ENDS = (0.8, 1.3)               # code ends that the slow and fast corners use, in tt resistance
 CORNERS = {"tt": ("tt", "typical", 1.8), "ss": ("ss", "high", 1.62), "ff": ("ff", "low", 1.98)}
 SWITCH_TOP = 0.45               # highest switch source, at the top of the array
+SWITCH_LEVEL = 1.45             # V, the switch supply's output
 SWITCHES = sum(count for _, count in BITS)
 
 
@@ -36,7 +37,7 @@ def deck(header, vdd):
     taps = tap_voltages()
     lines = ["composite resistor tap response", header,
              f".include {ROOT}/build/cells/composite_resistor.spice",
-             f"vsupply vdd 0 {vdd}", "vgate_source gate_source 0 0.55", "rgate gate_source gate 1k",
+             f"vsupply vdd 0 {vdd}", f"vswitch vswitch 0 {SWITCH_LEVEL}", "vgate_source gate_source 0 0.55", "rgate gate_source gate 1k",
              "vhigh high_source 0 {vdd}".replace("{vdd}", str(vdd)), "vlow low_source 0 0"]
     for code in CODES:
         pins = " ".join(f"c{code}_{bit}" for bit in range(7))
@@ -44,15 +45,15 @@ def deck(header, vdd):
             level = "high_source" if code >> bit & 1 else "low_source"
             lines.append(f"rc{code}_{bit} {level} c{code}_{bit} 1k")
         lines.append(f"vtop{code} top{code} 0 {V1}")
-        lines.append(f"xr{code} top{code} gate {pins} vdd 0 composite_resistor")
+        lines.append(f"xr{code} top{code} gate {pins} vswitch 0 composite_resistor")
 
     # unit switch on and off, worst source level
     area, perimeter = 0.29 * SWITCH_WIDTH, 2 * (SWITCH_WIDTH + 0.29)
     geometry = f"w={SWITCH_WIDTH:g} l={SWITCH_LENGTH:g} ad={area:.3f} as={area:.3f} pd={perimeter:.2f} ps={perimeter:.2f}"
     lines += [f"von_drain on_drain 0 {SWITCH_TOP + 0.01}", f"von_source on_source 0 {SWITCH_TOP}",
-              f"xswitch_on on_drain vdd on_source 0 sky130_fd_pr__nfet_01v8 {geometry}",
+              f"xswitch_on on_drain vswitch on_source 0 sky130_fd_pr__{SWITCH_MODEL} {geometry}",
               "voff_drain off_drain 0 0.33", "voff_source off_source 0 0.3",
-              f"xswitch_off off_drain 0 off_source 0 sky130_fd_pr__nfet_01v8 {geometry}"]
+              f"xswitch_off off_drain 0 off_source 0 sky130_fd_pr__{SWITCH_MODEL} {geometry}"]
     saves = " ".join(f"i(vtop{code})" for code in CODES)
     lines += [".control", f"save {saves} i(von_drain) i(voff_drain)", "op",
               "print i(von_drain) i(voff_drain)",

@@ -25,9 +25,10 @@ rt4 0 t4 1k
 
 * REFERENCE, BIAS AND LOOP
 xtap vref v1 vgate t0 t1 t2 t3 t4 core_on core_off vdd 0 tap_string
-xbias ibias_ota ibias_comp_a ibias_comp_b core_on core_off vdd 0 bias
+xbias ibias_ota ibias_comp_a ibias_comp_b ibias_switch core_on core_off vdd 0 bias
+xswitch_supply vref vswitch vswitch ibias_switch core_on core_off vdd 0 switch_supply
 xota v1 feedback follower_gate ibias_ota core_on core_off vdd 0 ota
-xresistor r_top vgate f0 f1 f2 f3 f4 f5 f6 vdd 0 composite_resistor
+xresistor r_top vgate f0 f1 f2 f3 f4 f5 f6 vswitch 0 composite_resistor
 
 * RAMPS AND COMPARATORS
 * Both resets are held on, so both mirror copies sit in saturation near ground

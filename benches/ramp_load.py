@@ -32,12 +32,14 @@ rgate gate_source gate 1k
 vv1_source v1_source 0 {V1}
 rv1 v1_source v1 1k
 vsupply vdd 0 1.8
+vswitch vswitch 0 1.45
 von on 0 1.8
 voff off 0 0
 {code_sources(code)}
 vsense r_top resistor_top 0
-xresistor resistor_top gate {pins} vdd 0 composite_resistor
-xbias ibias_ota ibias_a ibias_b on off vdd 0 bias
+xresistor resistor_top gate {pins} vswitch 0 composite_resistor
+xbias ibias_ota ibias_a ibias_b ibias_switch on off vdd 0 bias
+rswitch_diode vdd ibias_switch 1k
 xota v1 r_top follower_gate ibias_ota on off vdd 0 ota
 xramp follower_gate r_top ramp_a ramp_b 0 0 vdd 0 vdd 0 ramp
 vramp_a ramp_a 0 0.3
@@ -62,7 +64,8 @@ def capacitance_deck(header, level):
 vsupply vdd 0 1.8
 von on 0 1.8
 voff off 0 0
-xbias ibias_ota ibias_a ibias_b on off vdd 0 bias
+xbias ibias_ota ibias_a ibias_b ibias_switch on off vdd 0 bias
+rswitch_diode vdd ibias_switch 1k
 vramp ramp 0 dc {level} ac 1
 vv1 v1 0 0.5
 xcompare ramp v1 out ibias_a on off vdd 0 comparator

@@ -7,6 +7,7 @@ E {}
 C {opin.sym} -440 -300 0 0 {name=p1 lab=ibias_ota}
 C {opin.sym} -440 -260 0 0 {name=p2 lab=ibias_comp_a}
 C {opin.sym} -440 -220 0 0 {name=p3 lab=ibias_comp_b}
+C {opin.sym} -440 -200 0 0 {name=p8 lab=ibias_switch}
 C {ipin.sym} -440 -180 0 0 {name=p4 lab=core_on}
 C {ipin.sym} -440 -140 0 0 {name=p5 lab=core_off}
 C {iopin.sym} -440 -100 0 0 {name=p6 lab=vdd}
@@ -93,6 +94,12 @@ C {lab_pin.sym} 860 600 0 0 {name=l53 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 900 630 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 600 0 1 {name=l55 sig_type=std_logic lab=vss}
 T {1 uA into comparator B} 860 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 600 0 0 {name=sink_switch W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1340 570 0 1 {name=l159 sig_type=std_logic lab=ibias_switch}
+C {lab_pin.sym} 1300 600 0 0 {name=l160 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 1340 630 0 1 {name=l161 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1340 600 0 1 {name=l162 sig_type=std_logic lab=vss}
+T {half a unit into the switch supply} 1300 650 0 0 0.2 0.2 {}
 T {POWER-DOWN} 0 770 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=park_ngate W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l56 sig_type=std_logic lab=ngate}

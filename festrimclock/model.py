@@ -40,14 +40,14 @@ class ModelError(RuntimeError):
 # BLOCK DECKS
 
 def unit_switch():
-    """The array's unit switch as one kit device, sized by the generator of the composite resistor."""
+    """The array's unit switch as one kit device, sized by the generator of the composite resistor, on vswitch."""
     sys.path.insert(0, str(ROOT / "cells"))
     try:
         import composite_resistor
         import sheet
     finally:
         sys.path.pop(0)
-    return sheet.mos("switch", "drain", "gate", "source", "0", "nfet_01v8",
+    return sheet.mos("switch", "drain", "vswitch", "source", "0", composite_resistor.SWITCH_MODEL,
                      composite_resistor.SWITCH_WIDTH, composite_resistor.SWITCH_LENGTH)
 
 
@@ -71,16 +71,21 @@ def code_sources():
 
 # The analog loop as in the core, with vref behind the 1 kOhm that every
 # whole-circuit bench puts on it. Each deck adds the ramp cell and comparators.
-LOOP = """vsupply vdd 0 {vdd}
+# The block decks of the array and its switch take the switch-gate level from
+# the same bias and switch supply.
+SUPPLIES_ON = """vsupply vdd 0 {vdd}
 vreference vref_source 0 {vref}
 rreference vref_source vref 1k
 von core_on 0 {vdd}
 voff core_off 0 0
+xbias ibias_ota ibias_comp_a ibias_comp_b ibias_switch core_on core_off vdd 0 bias
+xswitch_supply vref vswitch vswitch ibias_switch core_on core_off vdd 0 switch_supply"""
+
+LOOP = SUPPLIES_ON + """
 xtap vref v1 vgate t0 t1 t2 t3 t4 core_on core_off vdd 0 tap_string
-xbias ibias_ota ibias_comp_a ibias_comp_b core_on core_off vdd 0 bias
 xota v1 r_top follower_gate ibias_ota core_on core_off vdd 0 ota
 vsense r_top resistor_top 0
-xresistor resistor_top vgate f0 f1 f2 f3 f4 f5 f6 vdd 0 composite_resistor
+xresistor resistor_top vgate f0 f1 f2 f3 f4 f5 f6 vswitch 0 composite_resistor
 xcapacitor ramp_a ramp_b 0 ramp_capacitor"""
 
 
@@ -88,17 +93,17 @@ def array_deck(header, netlist, temp):
     """Trim array with r_top held at V1 and the gate at the nominal tap; the shunt with the device off."""
     gate = f"{{vref*{FIRST_TAP_UNITS + REFERENCE_TAP}/{STRING_UNITS}}}"
     lines = opening(f"festrimclock model array at {temp:g} C", header, netlist, temp, 1.8)
-    lines += ["vsupply vdd 0 {vdd}", f"vtop r_top 0 {{vref*{V1_UNITS}/{STRING_UNITS}}}",
+    lines += [SUPPLIES_ON, f"vtop r_top 0 {{vref*{V1_UNITS}/{STRING_UNITS}}}",
               f"vgate gate_source 0 {gate}", "rgate gate_source vgate 1k"]
     lines += [f"vf{bit} f{bit} 0 0" for bit in range(BITS)]
-    lines += ["xresistor r_top vgate f0 f1 f2 f3 f4 f5 f6 vdd 0 composite_resistor", ".control"]
+    lines += ["xresistor r_top vgate f0 f1 f2 f3 f4 f5 f6 vswitch 0 composite_resistor", ".control"]
     for supply_index, supply in enumerate(SUPPLIES):
-        lines.append(f"alter vsupply dc = {supply}")
+        lines += [f"alter vsupply dc = {supply}", f"alter von dc = {supply}"]
         for code in ARRAY_CODES:
             lines += pins("f", BITS, code, supply) + ["op"]
             lines += record([(f"array_{supply_index}_{code}", "(v(r_top) - v(xresistor.bit0))/(-i(vtop))")])
             lines.append("destroy all")
-    lines += ["alter vsupply dc = 1.8", "alter vgate dc = 0"] + pins("f", BITS, 127, 1.8)
+    lines += ["alter vsupply dc = 1.8", "alter von dc = 1.8", "alter vgate dc = 0"] + pins("f", BITS, 127, 1.8)
     lines += ["op"] + record([("shunt", "v(xresistor.bit0)/(-i(vtop))")]) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -106,10 +111,11 @@ def array_deck(header, netlist, temp):
 def switch_deck(header, netlist, temp):
     """One unit switch of the array, on, with its source where the array's switches sit."""
     lines = opening(f"festrimclock model unit switch at {temp:g} C", header, netlist, temp, 1.8)
-    lines += ["vgate gate 0 1.8", f"vsource source 0 {SWITCH_SOURCE}", f"vdrain drain 0 {SWITCH_SOURCE + 1e-3}",
+    lines += [SUPPLIES_ON, f"vsource source 0 {SWITCH_SOURCE}", f"vdrain drain 0 {SWITCH_SOURCE + 1e-3}",
               unit_switch(), ".control"]
     for supply_index, supply in enumerate(SUPPLIES):
-        lines += [f"alter vgate dc = {supply}", "op"] + record([(f"switch_{supply_index}", "-1e-3/i(vdrain)")])
+        lines += [f"alter vsupply dc = {supply}", f"alter von dc = {supply}", "op"]
+        lines += record([(f"switch_{supply_index}", "-1e-3/i(vdrain)")])
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -369,6 +375,21 @@ def block_figures(runs, params):
         "ramp_pf": 1e12 * params[f"ramp_farads[{room}][1]"],
         "delay_ns": params[f"delay_ns[{room}][1]"],
     }
+
+
+def loop_delay_figures(params):
+    """The loop t_d rule: its widest change between the supply ends at one temperature, and its
+    departure at -40 C from the straight line through its 27 and 125 C values, at the middle supply."""
+    delay = {(temp, supply): params[f"delay_ns[{temp_index}][{supply_index}]"]
+             for temp_index, temp in enumerate(TEMPS) for supply_index, supply in enumerate(SUPPLIES)}
+    low, middle, high = SUPPLIES
+    changes = [delay[(temp, high)] - delay[(temp, low)] for temp in TEMPS]
+    cold, room, hot = TEMPS
+    line = delay[(room, middle)] + (delay[(hot, middle)] - delay[(room, middle)]) * (cold - room) / (hot - room)
+    figures = {f"delay_ns_{cold:g}C_{supply:g}V": delay[(cold, supply)] for supply in (low, high)}
+    figures["delay_supply_ns"] = trim.worst(changes)
+    figures["delay_curvature_ns"] = delay[(cold, middle)] - line
+    return figures
 
 
 def write_params(params, path):
@@ -661,7 +682,7 @@ def main():
     print(f"trim_step_max_pct = {step_max:.4f}")
     print(f"trim_step_min_pct = {step_min:.4f}")
     print(f"model_drift_pct = {result['drift_pct']:.4f}")
-    for name, number in figures.items():
+    for name, number in {**figures, **loop_delay_figures(params)}.items():
         print(f"{name} = {number:.5g}")
 
 

@@ -230,7 +230,8 @@ def trim(simulate, target=TARGET_MHZ, corner="tt", log=print):
     log(f"step 3: {moved:.5f} MHz at code {first_code} with tap {tap_code}, code {freq_code}")
 
     points = [Point(freq_code, tap_code, temp, vdd) for temp in DRIFT_TEMPS for vdd in DRIFT_VDDS]
-    drifts = [error_pct(mhz, trimmed) for mhz in simulate(points)]
+    frequencies = dict(zip(points, simulate(points)))
+    drifts = [error_pct(frequencies[point], trimmed) for point in points]
     for point, drift in zip(points, drifts):
         log(f"drift at {point.temp:g} C, {point.vdd:g} V: {drift:+.3f}%")
     return {
@@ -239,7 +240,25 @@ def trim(simulate, target=TARGET_MHZ, corner="tt", log=print):
         "trimmed_mhz": trimmed,
         "freq_error_pct": error_pct(trimmed, target),
         "drift_pct": worst(drifts),
+        "supply_pct": supply_sensitivity(frequencies),
     }
+
+
+def supply_sensitivity(frequencies):
+    """Worst change in percent of a frequency from the one at TRIM_VDD and the same temperature.
+
+    frequencies: {Point: MHz}, holding a TRIM_VDD point for every temperature
+    and code pair that it holds at all.
+    """
+    changes = []
+    for point, mhz in frequencies.items():
+        if point.vdd == TRIM_VDD:
+            continue
+        reference = frequencies.get(point._replace(vdd=TRIM_VDD))
+        if reference is None:
+            raise TrimError(f"no {TRIM_VDD:g} V point beside {point}")
+        changes.append(error_pct(mhz, reference))
+    return worst(changes)
 
 
 # TRANSISTOR CIRCUIT
@@ -378,7 +397,7 @@ def main():
     result = trim(circuit, corner=corner)
     for key in ("freq_code", "tap_code"):
         print(f"{key} = {result[key]}")
-    for key in ("trimmed_mhz", "freq_error_pct", "drift_pct"):
+    for key in ("trimmed_mhz", "freq_error_pct", "drift_pct", "supply_pct"):
         print(f"{key} = {result[key]:.5f}")
     print(f"runs = {circuit.runs}")
     print(f"long_runs = {circuit.long_runs}")

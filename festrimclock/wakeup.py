@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = (
     "tap_string",
     "bias",
+    "switch_supply",
     "ota",
     "composite_resistor",
     "ramp",

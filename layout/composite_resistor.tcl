@@ -15,16 +15,17 @@ snap internal
 set unit_length 43.08
 set shunt_length 97.2
 set column 2.54                 ;# abutting units share their guard rings
-set switch_w 4.0
+set switch_w 6.0
+set switch_model nfet_01v8_lvt
 set switch_l 0.15
 
 # CHANNEL
 set tracks {
-    f0 f1 f2 f3 f4 f5 f6 vdd on0 on1 on2 on3 on4 on5 on6 vgate
+    f0 f1 f2 f3 f4 f5 f6 vswitch on0 on1 on2 on3 on4 on5 on6 vgate
     r_top fixed1 fixed2 fixed3 bit0 bit1 bit2 bit3 bit4_0 bit4
     bit5_0 bit5_1 bit5_2 bit5 bit6_0 bit6_1 bit6_2 bit6_3 bit6_4 bit6_5 bit6_6 bit6 vss
 }
-set ports {r_top vgate f0 f1 f2 f3 f4 f5 f6 vdd vss}
+set ports {r_top vgate f0 f1 f2 f3 f4 f5 f6 vswitch vss}
 set pitch 1.0
 set track_width 0.4
 set floor 0.5
@@ -143,7 +144,7 @@ for {set bit 0} {$bit < 7} {incr bit} {
     set x [expr {[dict get $device right] + $gap}]
     set device [mos inverter_p$bit pfet_01v8 1 1 $x]
     bridge $device source
-    wire_mos $device vdd f$bit on$bit
+    wire_mos $device vswitch f$bit on$bit
     set x [expr {[dict get $device right] + $gap}]
 }
 set device [mos triode nfet_01v8 1 4 $x]
@@ -199,7 +200,7 @@ foreach entry $columns {
 
     set switch_x [expr {$cx - $switch_l / 2.0 - 0.715}]
     set switch_name [expr {$gate eq "" ? "dummy_$name" : "s[string range $name 1 end]"}]
-    set switch [mos $switch_name nfet_01v8 $switch_w $switch_l $switch_x]
+    set switch [mos $switch_name $switch_model $switch_w $switch_l $switch_x]
     set strip_y [dict get $switch strip_y]
     if {$gate eq ""} {
         # A dummy switch has its gate, strips and ring joined by metal1 and

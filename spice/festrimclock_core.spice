@@ -3,9 +3,10 @@
 
 * REFERENCE AND LOOP
 xtap vref v1 vgate t0 t1 t2 t3 t4 core_on core_off vdd vss tap_string
-xbias ibias_ota ibias_comp_a ibias_comp_b core_on core_off vdd vss bias
+xbias ibias_ota ibias_comp_a ibias_comp_b ibias_switch core_on core_off vdd vss bias
+xswitch_supply vref vswitch vswitch ibias_switch core_on core_off vdd vss switch_supply
 xota v1 r_top follower_gate ibias_ota core_on core_off vdd vss ota
-xresistor r_top vgate f0 f1 f2 f3 f4 f5 f6 vdd vss composite_resistor
+xresistor r_top vgate f0 f1 f2 f3 f4 f5 f6 vswitch vss composite_resistor
 
 * RAMPS
 xramp follower_gate r_top ramp_a ramp_b clock_raw clock_raw_b core_on latch_clear vdd vss ramp

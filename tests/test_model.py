@@ -91,6 +91,39 @@ def test_delay_exponent_from_two_ramp_times_in_either_order():
         model.fit_delay_exponent((368e-9, 368e-9), delays)
 
 
+# LOOP DELAY RULE
+
+def delay_params(table):
+    """delay_ns parameters from {(temp, supply): ns}."""
+    return {f"delay_ns[{model.TEMPS.index(temp)}][{model.SUPPLIES.index(supply)}]": ns for (temp, supply), ns in table.items()}
+
+
+def delay_table(cold=(24.0, 22.0, 20.5), room=(21.0, 20.0, 19.4), hot=(23.0, 22.0, 21.6)):
+    return {(temp, supply): ns for temp, row in zip(model.TEMPS, (cold, room, hot)) for supply, ns in zip(model.SUPPLIES, row)}
+
+
+def test_loop_delay_figures_take_the_widest_supply_change_and_the_cold_departure():
+    figures = model.loop_delay_figures(delay_params(delay_table()))
+    assert figures["delay_supply_ns"] == pytest.approx(-3.5)
+    assert figures["delay_ns_-40C_1.62V"] == pytest.approx(24.0)
+    assert figures["delay_ns_-40C_1.98V"] == pytest.approx(20.5)
+    # the line through 20 ns at 27 C and 22 ns at 125 C gives 18.633 ns at -40 C
+    assert figures["delay_curvature_ns"] == pytest.approx(22.0 - (20.0 - 2.0 * 67.0 / 98.0))
+
+
+@pytest.mark.parametrize("cold, hot, expected", [((20.0, 20.0, 19.0), (21.0, 21.0, 23.5), 2.5), ((20.0, 20.0, 23.5), (21.0, 21.0, 20.0), 3.5)])
+def test_loop_delay_supply_change_is_the_worst_of_either_order(cold, hot, expected):
+    figures = model.loop_delay_figures(delay_params(delay_table(cold=cold, hot=hot)))
+    assert figures["delay_supply_ns"] == pytest.approx(expected)
+
+
+def test_loop_delay_figures_need_every_point():
+    params = delay_params(delay_table())
+    del params["delay_ns[2][1]"]
+    with pytest.raises(KeyError):
+        model.loop_delay_figures(params)
+
+
 # STEPS
 
 def test_code_steps_find_range_largest_step_and_a_reversal():

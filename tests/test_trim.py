@@ -180,6 +180,32 @@ def test_trim_on_a_model_lands_on_the_best_codes(monkeypatch):
     assert abs(result["freq_error_pct"]) < 0.3
     cold_high_supply = 100.0 * (1.003 * (1.0 + 0.001 * 0.18) - 1.0)
     assert result["drift_pct"] == pytest.approx(cold_high_supply, abs=1e-6)
+    assert result["supply_pct"] == pytest.approx(0.018, abs=1e-9)
+
+
+# SUPPLY SENSITIVITY
+
+def supply_points(low, high, temp=27.0):
+    """Frequencies at one temperature, the given percent off the 1.8 V one at 1.62 and 1.98 V."""
+    return {Point(40, 12, temp, 1.8): 1.0, Point(40, 12, temp, 1.62): 1.0 + low / 100, Point(40, 12, temp, 1.98): 1.0 + high / 100}
+
+
+@pytest.mark.parametrize("low, high, expected", [(-0.3, 0.2, -0.3), (0.2, -0.3, -0.3), (0.25, -0.1, 0.25), (-0.1, 0.25, 0.25)])
+def test_supply_sensitivity_takes_the_worst_change(low, high, expected):
+    assert trim.supply_sensitivity(supply_points(low, high)) == pytest.approx(expected)
+
+
+def test_supply_sensitivity_compares_within_one_temperature():
+    frequencies = supply_points(0.1, -0.08, temp=-40.0)
+    frequencies.update({point: 1.02 * mhz for point, mhz in supply_points(0.05, 0.0, temp=125.0).items()})
+    assert trim.supply_sensitivity(frequencies) == pytest.approx(0.1)
+
+
+def test_supply_sensitivity_without_the_trim_supply_fails():
+    frequencies = supply_points(0.1, 0.1)
+    del frequencies[Point(40, 12, 27.0, 1.8)]
+    with pytest.raises(TrimError, match="1.8 V"):
+        trim.supply_sensitivity(frequencies)
 
 
 def test_trim_at_a_corner_with_no_hot_offset_fails():

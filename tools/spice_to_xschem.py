@@ -16,6 +16,7 @@ OUTPUTS = {
     "ota": {"out"},
     "power_switch": {"power_good", "core_on", "core_off", "latch_clear", "gate_open", "clock_ready", "vdd_logic"},
     "sr_latch": {"q", "qb"},
+    "switch_supply": {"vswitch"},
     "tap_string": {"v1", "vgate"},
 }
 BOTH_WAYS = {
