@@ -20,13 +20,16 @@ rramp_b 0 ramp_b 1k
 xbias ibias_ota ibias_comp_a ibias_comp_b ibias_switch core_on core_off vdd 0 bias
 rota_diode vdd ibias_ota 1k
 rswitch_diode vdd ibias_switch 1k
-xcompare_a inp inn set ibias_comp_a core_on core_off vdd 0 comparator
-xcompare_b ramp_b inn reset ibias_comp_b core_on core_off vdd 0 comparator
+* Each comparator is parked by the latch output that holds its own ramp
+xcompare_a inp inn set ibias_comp_a q core_on core_off vdd 0 comparator
+xcompare_b ramp_b inn reset ibias_comp_b qb core_on core_off vdd 0 comparator
 
 * LATCH AND ITS LOAD
 * The clear is held until the bias has settled, so that a start-up glitch of
-* either comparator can't leave the latch set before ramp A crosses.
-vclear clear_source 0 pwl 0 {vdd} 1.5u {vdd} 1.501u 0
+* either comparator can't leave the latch set before ramp A crosses. It is
+* pulsed again after the fast crossing, because q parks comparator A once it
+* has tripped, and the slow ramp needs it awake.
+vclear clear_source 0 pwl 0 {vdd} 1.5u {vdd} 1.501u 0 3u 0 3.001u {vdd} 3.5u {vdd} 3.501u 0
 rclear clear_source clear 1k
 xlatch set reset clear q qb vdd 0 sr_latch
 rgate_open vdd gate_open 1k
@@ -56,12 +59,17 @@ else
 end
 
 * OFFSET AT 1 MV/US
+* The trip is read on q, because set is only a pulse of about 1 ns. q parks
+* comparator A as soon as the latch has toggled, and a 20 ns step can miss it.
+* The input difference is taken 20 ns earlier (20 uV of ramp), before the
+* parking of A kicks inp and inn.
 tran 1n 34u 0 20n
 let difference = v(inp) - v(inn)
 let t_trip = -1
 let v_trip = -1
-meas tran t_trip when v(set)=$&half rise=1 td=4u
-meas tran v_trip find difference when v(set)=$&half rise=1 td=4u
+meas tran t_trip when v(q)=$&half rise=1 td=4u
+let t_before = t_trip - 20n
+meas tran v_trip find difference at=$&t_before
 if t_trip > 4u and v_trip > -1
   let offset_mv = 1000*v_trip
   echo "offset_mv = $&offset_mv"

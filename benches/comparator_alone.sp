@@ -7,6 +7,10 @@ roff off_source core_off 1k
 von on_source 0 pwl 0 0 100n 0 101n {vdd}
 ron on_source core_on 1k
 ibias ibias 0 1.1u
+* park is held high until the delay ramp starts, so the delay includes the
+* wake-up. The offset run holds it low throughout.
+vpark park_source 0 pwl 0 {vdd} 2u {vdd} 2.001u 0
+rpark park_source park 1k
 
 * INPUTS
 * The ramp runs at 1 V/us through V1 for the delay, falls back, then creeps
@@ -19,7 +23,7 @@ rv1 v1_source inn 20k
 cv1 inn 0 1p
 
 * COMPARATOR AND LATCH INPUT
-xcompare inp inn out ibias core_on core_off vdd 0 comparator
+xcompare inp inn out ibias park core_on core_off vdd 0 comparator
 xload_n load out 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xload_p load out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .csparam half={vdd/2}
@@ -47,6 +51,7 @@ else
 end
 
 * OFFSET AT 1 MV/US
+alter @vpark[pwl] = [ 0 0 34u 0 ]
 tran 1n 34u 0 20n
 let difference = v(inp) - v(inn)
 let t_trip = -1

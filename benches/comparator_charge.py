@@ -38,8 +38,8 @@ rota_diode vdd ibias_ota 1k
 rswitch_diode vdd ibias_switch 1k
 vramp inp 0 pwl 0 0 {RAMP_START} 0 {stop} {V1}
 {threshold}
-xcompare inp inn set ibias_a core_on core_off vdd 0 comparator
-xcompare_b 0 inn reset ibias_b core_on core_off vdd 0 comparator
+xcompare inp inn set ibias_a 0 core_on core_off vdd 0 comparator
+xcompare_b 0 inn reset ibias_b qb core_on core_off vdd 0 comparator
 xlatch set reset 0 q qb vdd 0 sr_latch
 
 .control

@@ -38,8 +38,9 @@ rreset_a reset_source reset_a 1k
 rreset_b reset_source reset_b 1k
 xramp follower_gate r_top ramp_a ramp_b reset_a reset_b core_on core_off vdd 0 ramp
 xcapacitor ramp_a ramp_b 0 ramp_capacitor
-xcompare_a ramp_a v1 set ibias_comp_a core_on core_off vdd 0 comparator
-xcompare_b ramp_b v1 reset ibias_comp_b core_on core_off vdd 0 comparator
+* Comparator A runs and comparator B is parked, as at the start of ramp A.
+xcompare_a ramp_a v1 set ibias_comp_a 0 core_on core_off vdd 0 comparator
+xcompare_b ramp_b v1 reset ibias_comp_b reset_b core_on core_off vdd 0 comparator
 cset set 0 5f   $ latch input and wire estimate
 creset reset 0 5f
 

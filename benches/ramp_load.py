@@ -68,7 +68,7 @@ xbias ibias_ota ibias_a ibias_b ibias_switch on off vdd 0 bias
 rswitch_diode vdd ibias_switch 1k
 vramp ramp 0 dc {level} ac 1
 vv1 v1 0 0.5
-xcompare ramp v1 out ibias_a on off vdd 0 comparator
+xcompare ramp v1 out ibias_a 0 on off vdd 0 comparator
 .control
 op
 ac lin 1 100k 100k

@@ -126,8 +126,8 @@ def loop_deck(header, netlist, temp, code):
     lines = opening(f"festrimclock model loop at {temp:g} C, code {code}", header, netlist, temp, 1.8)
     lines += [LOOP, "vq q 0 0", "vqb qb 0 {vdd}", f"vramp ramp_a 0 {{vref*{V1_UNITS}/{2 * STRING_UNITS}}}",
               "xramp follower_gate r_top ramp_a ramp_b q qb core_on core_off vdd 0 ramp",
-              "xcompare_a ramp_a v1 set ibias_comp_a core_on core_off vdd 0 comparator",
-              "xcompare_b ramp_b v1 reset ibias_comp_b core_on core_off vdd 0 comparator"]
+              "xcompare_a ramp_a v1 set ibias_comp_a q core_on core_off vdd 0 comparator",
+              "xcompare_b ramp_b v1 reset ibias_comp_b qb core_on core_off vdd 0 comparator"]
     lines += code_sources() + [".control"]
     measured = [("top", "v(r_top)"), ("bottom", "v(xresistor.bit0)"), ("current", "i(vsense)"), ("copy", "i(vramp)")]
     for tap in trim.TAP_CODES:
@@ -150,8 +150,8 @@ def ramp_deck(header, netlist, temp, vdd, code, stop):
     """
     lines = opening(f"festrimclock model ramp at {temp:g} C, {vdd:g} V, code {code}", header, netlist, temp, vdd)
     lines += [LOOP, "xramp follower_gate r_top ramp_a ramp_b q qb core_on latch_clear vdd 0 ramp",
-              "xcompare_a ramp_a v1 set ibias_comp_a core_on core_off vdd 0 comparator",
-              "xcompare_b ramp_b v1 reset_b ibias_comp_b core_on core_off vdd 0 comparator",
+              "xcompare_a ramp_a v1 set ibias_comp_a q core_on core_off vdd 0 comparator",
+              "xcompare_b ramp_b v1 reset_b ibias_comp_b qb core_on core_off vdd 0 comparator",
               "vreset reset 0 0",
               "xlatch set reset latch_clear q qb vdd 0 sr_latch",
               "vgate_open gate_open 0 {vdd}",

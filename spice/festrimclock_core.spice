@@ -11,8 +11,8 @@ xresistor r_top vgate f0 f1 f2 f3 f4 f5 f6 vswitch vss composite_resistor
 * RAMPS
 xramp follower_gate r_top ramp_a ramp_b clock_raw clock_raw_b core_on latch_clear vdd vss ramp
 xcapacitor ramp_a ramp_b vss ramp_capacitor
-xcompare_a ramp_a v1 set ibias_comp_a core_on core_off vdd vss comparator
-xcompare_b ramp_b v1 reset ibias_comp_b core_on core_off vdd vss comparator
+xcompare_a ramp_a v1 set ibias_comp_a clock_raw core_on core_off vdd vss comparator
+xcompare_b ramp_b v1 reset ibias_comp_b clock_raw_b core_on core_off vdd vss comparator
 xlatch set reset latch_clear clock_raw clock_raw_b vdd vss sr_latch
 
 * OUTPUT AND SEQUENCING
