@@ -7,14 +7,14 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 LEAVES = tap_string bias switch_supply ota composite_resistor ramp ramp_capacitor comparator sr_latch clock_driver power_switch
-GENERATED = cells/composite_resistor.sch cells/tap_string.sch
+GENERATED = cells/composite_resistor.sch cells/tap_string.sch cells/comparator.sch
 NETLISTS = $(LEAVES:%=build/cells/%.spice)
 DRAWN = ota ramp_capacitor composite_resistor comparator
 LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 MAGIC ?= magic
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup cells layout layout-pictures crossings trim-mismatch check-generated trim test qualifier qualifier-gates qualifier-test signoff block-area plots integration model
+.PHONY: all setup cells layout layout-pictures crossings comparator-corners trim-mismatch check-generated trim test qualifier qualifier-gates qualifier-test signoff block-area plots integration model
 
 all: cells layout qualifier
 
@@ -109,6 +109,15 @@ build/qualifier_gates.spice: $(FLOW_RESULTS)/6_final.v synth/gate_spice.py
 # Their results are recorded in doc/notes/crossings.rst and doc/notes/mismatch_trim.rst.
 crossings: setup cells layout qualifier
 	$(PYTHON) sweeps/crossings.py
+
+# The comparator at the five process corners over the whole range of
+# temperature and supply, alone and in the macro's bench. Recorded in
+# doc/notes/crossings.rst.
+COMPARATOR_SWEEP = --corner tt,slow,fast,sf,fs --samples 0 --at temp=-40,27,125 --at vdd=1.62,1.8,1.98 -j 4
+
+comparator-corners: setup cells layout
+	$(SIGNOFF) sim sweeps/comparator_corners.toml comparator_alone $(COMPARATOR_SWEEP) --out build/comparator_corners/alone
+	$(SIGNOFF) sim sweeps/process_corners.toml comparator $(COMPARATOR_SWEEP) --out build/comparator_corners/macro
 
 trim-mismatch: setup cells layout qualifier
 	$(SIGNOFF) sim sweeps/mismatch.toml trim --corner tt --samples 5 --out build/mismatch -j 4

@@ -41,7 +41,7 @@ SLOPE_AGREEMENT = 0.2  # transient slope against I/C of the held operating point
 
 # CROSSING CIRCUIT
 CORE = ROOT / "spice" / "festrimclock_core.spice"
-CROSSING_BLOCKS = ("xtap", "xbias", "xota", "xresistor", "xramp", "xcapacitor", "xcompare_a", "xcompare_b")
+CROSSING_BLOCKS = ("xtap", "xbias", "xswitch_supply", "xota", "xresistor", "xramp", "xcapacitor", "xcompare_a", "xcompare_b")
 COMPARATOR = ("xcompare_a.", "xbias.xsink_comp_a.")  # comparator A and its own bias sink
 # Sources that reach ramp A alone: its mirror copy, its switches and the kick
 # of its comparator. Ramp B's twins act in the other half period.
@@ -282,7 +282,7 @@ def crossing_deck(header, netlist, freq_code):
         f"ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
         f"let capacitance = abs(imag(i(vsense))) / (2 * pi * {PROBE_FREQUENCY:g})",
         'echo "crossing capacitance $&capacitance"',
-        sweep("v(xcompare_a.second)"),
+        sweep("v(xcompare_a.second_a, xcompare_a.second_b)"),
         "setplot noise1",
         "write decision.raw all",
         sweep("v(xcompare_a.fold_a, xcompare_a.fold_b)", summary=False),

@@ -30,7 +30,7 @@ solver, since ngspice 45 refuses ``.noise`` under KLU. Three sweeps from
 =========================================  =========================================
 noise output                               use
 =========================================  =========================================
-comparator A's decision node (``second``)  input-referred noise of every source
+comparator A's decision node (``decide``)  input-referred noise of every source
 first stage (``fold_a`` to ``fold_b``)     the first stage's response G1(f)
 ramp A's current, through the hold         short-circuit noise current into the ramp
 =========================================  =========================================
