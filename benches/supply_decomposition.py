@@ -23,7 +23,13 @@ RESISTOR = re.compile(r"(?m)^(xresistor r_top vgate f0 f1 f2 f3 f4 f5 f6) (\S+) 
 
 
 def header_of(run):
-    """The models and options of a signoff run folder, without its temperature and supply."""
+    """The models and options of a signoff run folder, without its temperature and supply.
+
+    A command bench's folder holds them in header.spice, a deck's folder at the
+    top of run.sp.
+    """
+    if (run / "header.spice").exists():
+        return (run / "header.spice").read_text()
     lines = []
     for line in (run / "run.sp").read_text().splitlines():
         if line.startswith(".include cells.spice"):
@@ -112,7 +118,7 @@ def decompose(parts):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", type=Path, help="a signoff run folder of a whole-circuit deck, holding run.sp and cells.spice")
+    parser.add_argument("run", type=Path, help="a signoff run folder of a whole-circuit bench, holding cells.spice and run.sp or header.spice")
     parser.add_argument("--temp", type=float, default=-40.0)
     parser.add_argument("--codes", default="1,23", help="frequency code and tap code")
     parser.add_argument("--hold", type=float, help="drive the array's switch drivers from this fixed voltage")

@@ -97,11 +97,11 @@ C {lab_pin.sym} 1300 740 0 0 {name=l46 sig_type=std_logic lab=detect}
 C {lab_pin.sym} 1340 710 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1340 740 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {long, so the trip point sits low} 1300 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1760 740 0 0 {name=delay_r W=1 L=1100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1760 740 0 0 {name=delay_r W=1 L=2400 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1760 770 0 1 {name=l49 sig_type=std_logic lab=supply_up}
 C {lab_pin.sym} 1760 710 0 1 {name=l50 sig_type=std_logic lab=delayed}
 C {lab_pin.sym} 1740 740 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {360 kOhm, past the 0.5 us bias start-up line} 1740 790 0 0 0.2 0.2 {}
+T {about 790 kOhm, so the latch stays clear until both comparators have settled from power-down, about 0.9 us at slow} 1740 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 740 0 0 {name=delay_c W=20 L=20 nf=1 mult=1 ad=5.800 as=5.800 pd=40.58 ps=40.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 710 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2180 740 0 0 {name=l53 sig_type=std_logic lab=delayed}

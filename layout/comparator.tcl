@@ -1,34 +1,188 @@
-# Comparator: PMOS devices and the fold loads in a row above channel P, NMOS
-# devices in a row below channel N, one metal3 track a net in each channel.
-# Drops from the upper row end in channel P and drops from the lower row in
-# channel N, so the two rows never cross. A net used by both rows is joined
-# between its two tracks by a metal2 link near its devices.
+# Comparator: PMOS devices and the load resistors in a row above a routing
+# channel, NMOS devices in a row below it. The stages follow the signal from
+# left to right, each with its PMOS over its NMOS: bias, the input pair over
+# its sinks, the level shift and the loads over the cascodes and the second
+# pair, the output stage, the buffer, the wake delay and the control logic.
+# Only the nets between the two rows use the channel, on metal3 tracks shared
+# along its length, so each net runs only between its own devices. Nets of
+# one row, and the bias and control nets, run on metal3 over their own row.
+# Metal2 drops reach the tracks, and metal4 links join the tracks of a net in
+# the upper and lower parts of the channel. Supply sources reach metal1 rails
+# at the top and bottom through the guard rings.
 
 set out [lindex $argv end]
 load comparator -silent
 snap internal
 
-# CHANNELS
-# Tracks are ordered so that nets which swing against each other are not
-# neighbours, because the tracks' coupling slows the fold and second stages.
-set channel(P) {vdd ibias core_on sink_gate inp drain_a tail drain_b inn cascode_gate fold_a load_top fold_b core_off second third mirror2 out}
-set channel(N) {drain_a sink_gate drain_b cascode_gate fold_a replica fold_b tail2 second vss third core_off out mirror2 tail}
-set port_channel {inp P inn P out P ibias P core_on P core_off P vdd P vss N}
+# SIZES
+# W and L in um. A device drawn in fingers keeps its schematic W in total.
+array set size {
+    idle_p1         {0.42 0.15}
+    idle_p2         {0.42 0.15}
+    idle_n1         {0.5 16}
+    idle_n2         {0.42 0.15}
+    idle_inv_p      {0.84 0.15}
+    idle_inv_n      {0.42 1}
+    ready_p         {0.42 12}
+    ready_n         {0.42 0.15}
+    ready_cap       {3 3}
+    diode           {1 1}
+    power_ibias     {1 0.15}
+    sink_feed       {1 1}
+    feed_switch     {2 0.15}
+    replica         {20.58 3}
+    tail_feed       {1 2}
+    tail_diode      {1 2}
+    tail_keep       {1 1}
+    tail            {1 1}
+    tail_switch     {8 0.15}
+    inp             {150 1.28}
+    inn             {150 1.28}
+    sink_a          {89.18 3}
+    sink_b          {89.18 3}
+    cascode_a       {10 0.5}
+    cascode_b       {10 0.5}
+    load_switch     {8 0.15}
+    second_tail     {11.4 2}
+    second_a        {4 0.5}
+    second_b        {4 0.5}
+    out_tail        {12.7 2}
+    out_pair_a      {2 0.5}
+    out_pair_b      {2 0.5}
+    out_switch      {8 0.15}
+    copy_switch     {4 0.15}
+    up_diode        {2 0.5}
+    down_diode      {2 0.5}
+    down_copy       {2 0.5}
+    down_gate_diode {1 0.5}
+    pull_up         {2 0.5}
+    pull_down       {1 0.5}
+    down_switch     {4 0.15}
+    park_decide     {0.42 0.15}
+    sharp_enable    {2 0.15}
+    sharp_p         {1 0.35}
+    sharp_n         {0.42 0.15}
+    buffer_p1       {0.84 0.15}
+    buffer_p2       {0.42 0.15}
+    buffer_n1       {1 0.15}
+    buffer_n2       {1 0.15}
+    out_p           {1.5 0.15}
+    out_n           {0.84 0.15}
+    park            {0.42 0.15}
+}
+set sink_feeds 3
+set tail_units 10
+set pull_ups 2
+set pull_downs 2
+array set fingers {inp 6 inn 6 sink_a 4 sink_b 4 cascode_a 2 cascode_b 2}   ;# a side
+
+# Resistors are res_high_po of W 0.69 in an even number of segments, so both
+# ends face the channel. Each length must be copied from the schematic's L,
+# from which the segment length is worked out. An L in odd hundredths cannot
+# be met exactly by an even count, and extracts 0.01 um off.
+array set resistor_length {
+    shift         232.42
+    load_a        105.04
+    load_b        105.04
+    second_load_a 94.42
+    second_load_b 94.42
+}
+array set resistor_segments {shift 10 load_a 6 load_b 6 second_load_a 4 second_load_b 4}
+
+# DEVICES
+# model, source, gate, drain
+array set device {
+    idle_p1         {pfet_01v8_hvt vdd           park        idle_stack}
+    idle_p2         {pfet_01v8_hvt idle_stack    core_off    idle_b}
+    idle_n1         {nfet_01v8     vss           park        idle_b}
+    idle_n2         {nfet_01v8     vss           core_off    idle_b}
+    idle_inv_p      {pfet_01v8_hvt vdd           idle_b      idle}
+    idle_inv_n      {nfet_01v8     vss           idle_b      idle}
+    ready_p         {pfet_01v8_lvt vdd           idle        ready}
+    ready_n         {nfet_01v8     vss           idle        ready}
+    ready_cap       {nfet_01v8     vss           ready       vss}
+    diode           {pfet_01v8     vdd           ibias       ibias}
+    power_ibias     {pfet_01v8_hvt vdd           core_on     ibias}
+    feed_switch     {pfet_01v8_hvt feed_switched idle        sink_gate}
+    replica         {nfet_01v8     vss           sink_gate   sink_gate}
+    tail_feed       {pfet_01v8     vdd           ibias       tail_gate}
+    tail_diode      {nfet_01v8     vss           tail_gate   tail_gate}
+    tail_keep       {pfet_01v8     vdd           ibias       cascode_gate}
+    tail_switch     {pfet_01v8_hvt tail_switched idle        tail}
+    inp             {pfet_01v8_lvt tail          inp         drain_a}
+    inn             {pfet_01v8_lvt tail          inn         drain_b}
+    sink_a          {nfet_01v8     vss           sink_gate   drain_a}
+    sink_b          {nfet_01v8     vss           sink_gate   drain_b}
+    cascode_a       {nfet_01v8_lvt drain_a       cascode_gate fold_a}
+    cascode_b       {nfet_01v8_lvt drain_b       cascode_gate fold_b}
+    load_switch     {pfet_01v8_hvt vdd           idle        load_top}
+    second_tail     {nfet_01v8     vss           tail_gate   second_tail}
+    second_a        {nfet_01v8     second_tail   fold_a      second_a}
+    second_b        {nfet_01v8     second_tail   fold_b      second_b}
+    out_tail        {nfet_01v8     vss           tail_gate   out_tail}
+    out_pair_a      {nfet_01v8     out_tail      second_a    down_mirror}
+    out_pair_b      {nfet_01v8     out_tail      second_b    up_gate}
+    out_switch      {pfet_01v8_hvt vdd           idle        out_supply}
+    copy_switch     {pfet_01v8_hvt out_supply    core_off    copy_source}
+    up_diode        {pfet_01v8_lvt out_supply    up_gate     up_gate}
+    down_diode      {pfet_01v8_lvt out_supply    down_mirror down_mirror}
+    down_copy       {pfet_01v8_lvt copy_source   down_mirror down_gate}
+    down_gate_diode {nfet_01v8     down_source   down_gate   down_gate}
+    down_switch     {nfet_01v8     vss           idle_b      down_source}
+    park_decide     {pfet_01v8_hvt vdd           idle_b      decide}
+    sharp_enable    {pfet_01v8_hvt vdd           idle        sharp_top}
+    sharp_p         {pfet_01v8_lvt sharp_top     decide      sharp}
+    sharp_n         {nfet_01v8     vss           decide      sharp}
+    buffer_p1       {pfet_01v8     vdd           sharp       buffer}
+    buffer_p2       {pfet_01v8     vdd           ready       buffer}
+    buffer_n1       {nfet_01v8     buffer_stack  sharp       buffer}
+    buffer_n2       {nfet_01v8     vss           ready       buffer_stack}
+    out_p           {pfet_01v8_hvt vdd           buffer      out}
+    out_n           {nfet_01v8     vss           buffer      out}
+}
+foreach {stem count model s g d} [subst {
+    sink_feed $sink_feeds pfet_01v8     vdd         ibias     feed_switched
+    tail      $tail_units pfet_01v8     vdd         ibias     tail_switched
+    pull_up   $pull_ups   pfet_01v8_lvt out_supply  up_gate   decide
+    pull_down $pull_downs nfet_01v8     down_source down_gate decide
+}] {
+    for {set index 1} {$index <= $count} {incr index} {
+        set device($stem$index) [list $model $s $g $d]
+        set size($stem$index) $size($stem)
+    }
+}
+lset device(sink_feed1) 3 sink_gate   ;# the others reach sink_gate through feed_switch
+foreach {name target} {
+    park_sink sink_gate  park_tail_gate tail_gate  park_tail tail  park_drain_a drain_a  park_drain_b drain_b
+    park_fold_a fold_a  park_fold_b fold_b  park_second_tail second_tail  park_out_tail out_tail
+    park_down_gate down_gate
+} {
+    set device($name) [list nfet_01v8 vss core_off $target]
+    set size($name) $size(park)
+}
+
+# Resistor ends, left then right
+array set resistor {
+    shift         {tail cascode_gate}
+    load_a        {fold_a load_top}
+    load_b        {load_top fold_b}
+    second_load_a {second_a load_top}
+    second_load_b {load_top second_b}
+}
+
+set ports {inp inn out ibias park core_on core_off vdd vss}
 set pitch 1.0
 set track_width 0.4
 set pmos_floor 0.5
-set channel_top(P) 0.0
-set channel_top(N) [expr {-$pitch * ([llength $channel(P)] + 1)}]
-set nmos_ceiling [expr {$channel_top(N) - $pitch * [llength $channel(N)] - 1.0}]
 set gap 2.0
+set resistor_gap 0.5                  ;# between neighbouring resistors
+set body_gap 0.5                      ;# between devices on one body net, whose wells merge
 
-proc track_y {side net} {
-    set index [lsearch $::channel($side) $net]
-    if {$index < 0} { error "no track for $net in channel $side" }
-    return [expr {$::channel_top($side) - ($index + 1) * $::pitch}]
-}
-
+# DRAWING
+# The rows are laid out twice: once to collect the via1s, from which the
+# channel is sized, and once more to draw, with the lower row below it.
 proc rect {layer x1 y1 x2 y2} {
+    if {!$::drawing} { return }
     box [format %.3f [expr {min($x1, $x2)}]]um [format %.3f [expr {min($y1, $y2)}]]um \
         [format %.3f [expr {max($x1, $x2)}]]um [format %.3f [expr {max($y1, $y2)}]]um
     paint $layer
@@ -42,309 +196,570 @@ proc place {x y} {
     box [format %.3f $x]um [format %.3f $y]um [format %.3f $x]um [format %.3f $y]um
 }
 
-# Extent of each track, widened as wires land on it.
-proc land {side net x} {
-    set key $side/$net
-    if {![info exists ::reach($key)]} {
-        set ::reach($key) [list $x $x]
-        return
+# A via1 whose metal2 runs on to the net's track.
+proc pin {row net x y} {
+    lappend ::pins [list $row $net $x $y]
+}
+
+proc grow {row low high top} {
+    set ::row_low($row) [expr {min($::row_low($row), $low)}]
+    set ::row_high($row) [expr {max($::row_high($row), $high)}]
+    set ::row_outer($row) [expr {$row eq "P" ? max($::row_outer($row), $top) : min($::row_outer($row), $top)}]
+}
+
+# FINGERS
+# One gencell a finger, with offsets from its centre as the generator draws
+# them: strips at +-(l/2 + 0.145), the gate contact just past the diffusion
+# on the channel side, the guard ring on the cell's boundary. Fingers placed
+# l + 1.43 apart share their rings. The generator's own ring contacts of
+# abutting fingers come too close, so one contact bar runs along the far
+# side of the whole ring instead.
+proc finger_list {names} {
+    set list {}
+    foreach name $names {
+        lassign $::size($name) w l
+        if {[info exists ::fingers($name)]} {
+            set w [format %.3f [expr {$w / $::fingers($name)}]]
+            set label ${name}_[incr ::finger_count($name)]
+        } else {
+            set label $name
+        }
+        lappend list [list $label $w $l {*}$::device($name)]
     }
-    lassign $::reach($key) low high
-    set ::reach($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    return $list
 }
 
-# A vertical metal2 wire from (x, y) to the net's track in the given channel.
-proc drop {side net x y width} {
-    lappend ::drops $x
-    set ty [track_y $side $net]
-    rect metal2 [expr {$x - $width / 2.0}] $y [expr {$x + $width / 2.0}] $ty
-    centred via2 $x $ty 0.4 0.4
-    land $side $net $x
+proc row_width {names dummies} {
+    lassign $::size([lindex $names 0]) w l
+    return [expr {([llength $names] + 2 * $dummies) * ($l + 1.43)}]
 }
 
-# MOS
-# Offsets from the device centre, as the generator draws them: source and
-# drain strips at +-(l/2 + 0.145), the gate contact on the channel side of
-# the diffusion and the guard-ring metal1 on the far side. Devices placed
-# 2 (l/2 + 0.715) apart share their guard rings.
-proc mos {name model w l x row {ring 100}} {
+# Strips on the body net are bridged to the ring. A body other than a supply
+# is taken to the routing from the first of them, and on a long row from the
+# last one too. A finger with the same drain net as its left neighbour is
+# mirrored, so that the two drains face each other rather than a source.
+# Each run of neighbouring fingers with one gate net shares a metal1 strap
+# over the gate contacts, with its via between two of them. A lone finger
+# shorter than 0.6 um has no room for a via beside its strips, so its strap
+# runs out to the ring on one side. A dummy's strips and gate are tied by one
+# metal1 patch on the channel side.
+proc fingers {row body names {dummies 0}} {
+    set list [finger_list $names]
+    lassign [lindex $list 0] label w l model
+    foreach finger $list {
+        if {[lrange $finger 1 3] ne [list $w $l $model]} { error "$label and [lindex $finger 0] differ in size or model" }
+    }
+    if {$dummies} {
+        set list [concat [list [list dummy_[incr ::dummies] $w $l $model $body $body $body]] $list \
+            [list [list dummy_[incr ::dummies] $w $l $model $body $body $body]]]
+    }
     set half_w [expr {$l / 2.0 + 0.715}]
-    if {$row eq "upper"} {
+    set step [expr {2 * $half_w}]
+    set strip [expr {$l / 2.0 + 0.145}]
+    set contact [expr {max($l / 2.0 - 0.02, 0.145)}]
+    if {$row eq "P"} {
         set half_h [expr {$w / 2.0 + 0.655}]
         set cy [expr {$::pmos_floor + $half_h}]
-        set strip_y [expr {$cy + 0.18}]
+        set end [expr {$cy - $w / 2.0 + 0.18}]
+        set via_y [expr {$end + 0.16}]
         set gate_y [expr {$cy - $w / 2.0 - 0.14}]
+        set tie [list [expr {$gate_y - 0.115}] [expr {$end + 0.3}]]
         set bridge [list [expr {$cy + $w / 2.0}] [expr {$cy + $w / 2.0 + 0.65}]]
-        set options [list guard 1 topc 0 botc 1 viagt $ring]
-        set ring_y [list [expr {$cy + $w / 2.0 + 0.57}] [expr {$cy + $w / 2.0 + 0.74}]]
-        set side P
-        set away -1
+        set bar [list [expr {$cy + $w / 2.0 + 0.57}] [expr {$cy + $w / 2.0 + 0.74}]]
+        set options {guard 1 topc 0 botc 1 viagt 0}
     } else {
         set half_h [expr {$w / 2.0 + 0.63}]
         set cy [expr {$::nmos_ceiling - $half_h}]
-        set strip_y [expr {$cy - 0.155}]
+        set end [expr {$cy + $w / 2.0 - 0.155}]
+        set via_y [expr {$end - 0.16}]
         set gate_y [expr {$cy + $w / 2.0 + 0.12}]
+        set tie [list [expr {$end - 0.3}] [expr {$gate_y + 0.115}]]
         set bridge [list [expr {$cy - $w / 2.0 - 0.65}] [expr {$cy - $w / 2.0}]]
-        set options [list guard 1 topc 1 botc 0 viagb $ring]
-        set ring_y [list [expr {$cy - $w / 2.0 - 0.715}] [expr {$cy - $w / 2.0 - 0.545}]]
-        set side N
-        set away 1
+        set bar [list [expr {$cy - $w / 2.0 - 0.715}] [expr {$cy - $w / 2.0 - 0.545}]]
+        set options {guard 1 topc 1 botc 0 viagb 0}
     }
-    set cx [expr {$x + $half_w}]
-    place $x [expr {$cy - $half_h}]
-    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf 1 {*}$options
-    set strip [expr {$l / 2.0 + 0.145}]
-    return [dict create name $name cx $cx l $l side $side away $away right [expr {$x + 2 * $half_w}] \
-        source [expr {$cx - $strip}] drain [expr {$cx + $strip}] strip_y $strip_y gate_y $gate_y bridge $bridge ring_y $ring_y]
-}
-
-# Metal1 from a strip to the guard ring, for a terminal on the body net.
-proc bridge {device terminal} {
-    set cx [dict get $device cx]
-    set l [dict get $device l]
-    lassign [dict get $device bridge] y1 y2
-    if {$terminal eq "source"} {
-        rect metal1 [expr {$cx - $l / 2.0 - 0.26}] $y1 [expr {$cx - $l / 2.0 - 0.03}] $y2
-    } else {
-        rect metal1 [expr {$cx + $l / 2.0 + 0.03}] $y1 [expr {$cx + $l / 2.0 + 0.26}] $y2
+    if {[info exists ::last_body($row)] && $::last_body($row) eq [list $body $::edge($row)]} {
+        set ::edge($row) [expr {$::edge($row) - $::gap + $::body_gap}]
     }
-}
+    set start $::edge($row)
+    set bridged {}
 
-# Short devices have their strips too close to the gate for three drops, so
-# the source and drain go out sideways in metal2 first and the gate via lies
-# flat.
-proc connect {device s g d} {
-    set side [dict get $device side]
-    set cx [dict get $device cx]
-    set strip_y [dict get $device strip_y]
-    set gate_y [dict get $device gate_y]
-    if {[dict get $device l] < 0.6} {
-        foreach {net terminal offset} [list $s source -0.95 $d drain 0.95] {
-            set x [dict get $device $terminal]
-            centred via1 $x $strip_y 0.26 0.32
-            rect metal2 $x [expr {$strip_y - 0.1}] [expr {$cx + $offset + ($offset > 0 ? 0.1 : -0.1)}] [expr {$strip_y + 0.1}]
-            drop $side $net [expr {$cx + $offset}] $strip_y 0.2
+    set index 0
+    set previous {}
+    set flipped 0
+    foreach finger $list {
+        lassign $finger label w l model s g d
+        set left [expr {$start + $index * $step}]
+        set cx [expr {$left + $half_w}]
+        if {$::drawing} {
+            place $left [expr {$cy - $half_h}]
+            magic::gencell sky130::sky130_fd_pr__$model $label w $w l $l nf 1 {*}$options
         }
-        set y [expr {$gate_y + 0.02 * [dict get $device away]}]
-        centred via1 $cx $y 0.32 0.26
-        drop $side $g $cx $y 0.14
-        return
-    }
-    foreach {net x y width} [list $s [dict get $device source] $strip_y 0.2 \
-                                  $d [dict get $device drain] $strip_y 0.2 \
-                                  $g $cx $gate_y 0.14] {
-        centred via1 $x $y 0.26 0.32
-        drop $side $net $x $y $width
-    }
-}
-
-# One device with its source on the body, then the gap to the next.
-proc single {name model w l row s g d} {
-    set device [mos $name $model $w $l $::x $row]
-    connect $device $s $g $d
-    if {$s in {vdd vss}} { bridge $device source }
-    set ::x [expr {[dict get $device right] + $::gap + ($l < 0.6 ? 0.4 : 0.0)}]
-}
-
-# A matched row of fingers that share one guard ring, with a dummy at each
-# end whose terminals all sit on the body net. Each entry of fingers is a
-# name and its source, gate and drain. The generator's own ring contacts of
-# abutting fingers come too close, so they are left out and one contact bar
-# runs along the far side of the whole ring.
-proc matched {model w l row body fingers} {
-    set all [concat [list [list ${row}_dummy_[incr ::dummies] $body $body $body]] $fingers \
-        [list [list ${row}_dummy_[incr ::dummies] $body $body $body]]]
-    set start $::x
-    foreach finger $all {
-        lassign $finger name s g d
-        set device [mos $name $model $w $l $::x $row 0]
-        connect $device $s $g $d
-        if {$s eq $body} { bridge $device source }
-        set ::x [dict get $device right]
-    }
-    lassign [dict get $device ring_y] y1 y2
-    rect mcon $start $y1 $::x $y2
-    rect metal1 [expr {$start - 0.06}] [expr {$y1 - 0.03}] [expr {$::x + 0.06}] [expr {$y2 + 0.03}]
-    set ::x [expr {$::x + $::gap}]
-}
-
-# Fingers in the order a b b a a b b a ..., so each side has its centroid at
-# the middle of the row.
-proc interleave {count a b} {
-    set fingers {}
-    set index(a) 0
-    set index(b) 0
-    for {set position 0} {$position < 2 * $count} {incr position} {
-        set which [expr {($position % 4 == 0 || $position % 4 == 3) ? "a" : "b"}]
-        lassign [set $which] prefix s g d
-        lappend fingers [list ${prefix}_$index($which) $s $g $d]
-        incr index($which)
-    }
-    return $fingers
-}
-set dummies 0
-set drops {}
-
-# FOLD LOAD
-# A snake of nx segments of the 0.69 um poly. Its terminals are at the
-# bottom of the first segment (fold node, dropped straight down) and the top
-# of the last (load_top, taken beside the resistor and down).
-set load_segment 18.99
-set load_segments 9
-proc fold_load {name fold} {
-    set segment $::load_segment
-    set count $::load_segments
-    set half_w [expr {0.325 + 0.585 * $count}]
-    set half_h [expr {$segment / 2.0 + 3.245}]
-    place $::x $::pmos_floor
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 $name l $segment nx $count snake 1
-    set rx [expr {$::x + $half_w}]
-    set ry [expr {$::pmos_floor + $half_h}]
-    set reach [expr {($count - 1) / 2.0 * 1.17}]
-    foreach {sign net} [list 1 load_top -1 $fold] {
-        set x1 [expr {$rx + $sign * ($reach - 0.345)}]
-        set x2 [expr {$rx + $sign * ($reach + 0.345)}]
-        set y1 [expr {$ry + $sign * ($segment / 2.0 + 0.62)}]
-        set y2 [expr {$ry + $sign * ($segment / 2.0 + 2.58)}]
-        rect mcon $x1 $y1 $x2 $y2
-        rect metal1 [expr {min($x1, $x2) - 0.06}] [expr {min($y1, $y2) - 0.06}] [expr {max($x1, $x2) + 0.06}] [expr {max($y1, $y2) + 0.06}]
-        set terminal($net) [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-    }
-    lassign $terminal($fold) fx fy
-    centred via1 $fx $fy 0.26 0.32
-    drop P $fold $fx $fy 0.2
-    lassign $terminal(load_top) tx ty
-    set beside [expr {$rx + $half_w + 0.6}]
-    centred via1 $tx $ty 0.26 0.32
-    rect metal2 [expr {$tx - 0.1}] [expr {$ty - 0.1}] [expr {$beside + 0.1}] [expr {$ty + 0.1}]
-    drop P load_top $beside $ty 0.2
-    set ::x [expr {$rx + $half_w + $::gap + 0.8}]
-}
-
-# UPPER ROW
-set x 0.0
-foreach {name model w l s g d} {
-    diode        pfet_01v8     2 2    vdd ibias   ibias
-    park_ibias   pfet_01v8_hvt 1 0.15 vdd core_on ibias
-    sink_feed1   pfet_01v8     2 2    vdd ibias   sink_gate
-    sink_feed2   pfet_01v8     2 2    vdd ibias   sink_gate
-    cascode_feed pfet_01v8     2 2    vdd ibias   cascode_gate
-    tail1        pfet_01v8     2 2    vdd ibias   tail
-    tail2        pfet_01v8     2 2    vdd ibias   tail
-    tail3        pfet_01v8     2 2    vdd ibias   tail
-} {
-    single $name $model $w $l upper $s $g $d
-}
-
-# Input pair, 8 fingers of W 12 a side in a well on the tail.
-matched pfet_01v8_lvt 12 2 upper tail [interleave 8 {inp tail inp drain_a} {inn tail inn drain_b}]
-
-foreach {name model w l s g d} {
-    tail4        pfet_01v8     2 2    vdd ibias    tail
-    tail5        pfet_01v8     2 2    vdd ibias    tail
-    tail6        pfet_01v8     2 2    vdd ibias    tail
-    load_switch  pfet_01v8_hvt 4 0.15 vdd core_off load_top
-} {
-    single $name $model $w $l upper $s $g $d
-}
-fold_load load_a fold_a
-fold_load load_b fold_b
-foreach {name model w l s g d} {
-    mirror2_diode pfet_01v8_lvt 2 2     vdd mirror2 mirror2
-    mirror2_out   pfet_01v8_lvt 2 2     vdd mirror2 second
-    park_mirror2  pfet_01v8_hvt 0.42 0.15 vdd core_on mirror2
-    third_p       pfet_01v8_hvt 1 0.15  vdd second  third
-    out_p         pfet_01v8_hvt 0.84 0.15 vdd third out
-} {
-    single $name $model $w $l upper $s $g $d
-}
-
-# LOWER ROW
-set x 0.0
-foreach {name model w l s g d} {
-    cascode_diode        nfet_01v8     6 1       vss     cascode_gate cascode_gate
-    sink_replica_cascode nfet_01v8_lvt 6 0.5     replica cascode_gate sink_gate
-    sink_replica         nfet_01v8     18.29 4   vss     sink_gate    replica
-    park_sink            nfet_01v8     0.42 0.15 vss     core_off     sink_gate
-    park_cascode         nfet_01v8     0.42 0.15 vss     core_off     cascode_gate
-} {
-    single $name $model $w $l lower $s $g $d
-}
-
-# Sinks, 4 fingers of W 16 a side, and cascodes, 4 fingers of W 6 a side.
-matched nfet_01v8 16 4 lower vss [interleave 4 {sink_a vss sink_gate drain_a} {sink_b vss sink_gate drain_b}]
-matched nfet_01v8_lvt 6 1 lower vss [interleave 4 {cascode_a drain_a cascode_gate fold_a} {cascode_b drain_b cascode_gate fold_b}]
-
-foreach {name model w l s g d} {
-    park_fold_a   nfet_01v8 0.42 0.15 vss   core_off fold_a
-    park_fold_b   nfet_01v8 0.42 0.15 vss   core_off fold_b
-    second_tail1  nfet_01v8 9.14 4    vss   sink_gate tail2
-    second_tail2  nfet_01v8 9.14 4    vss   sink_gate tail2
-    second_tail3  nfet_01v8 9.14 4    vss   sink_gate tail2
-    pair2_a       nfet_01v8 4 1       tail2 fold_a   second
-    pair2_b       nfet_01v8 4 1       tail2 fold_b   mirror2
-    park_second   nfet_01v8 0.42 0.15 vss   core_off second
-    park_tail     nfet_01v8 0.42 0.15 vss   core_off tail
-    park_drain_a  nfet_01v8 0.42 0.15 vss   core_off drain_a
-    park_drain_b  nfet_01v8 0.42 0.15 vss   core_off drain_b
-    park_tail2    nfet_01v8 0.42 0.15 vss   core_off tail2
-    park_replica  nfet_01v8 0.42 0.15 vss   core_off replica
-    third_n       nfet_01v8 0.42 1    vss   second   third
-    out_n         nfet_01v8 0.42 0.15 vss   third    out
-} {
-    single $name $model $w $l lower $s $g $d
-}
-
-# LINKS BETWEEN THE CHANNELS
-# Each link stands at the free place nearest the middle of its net's
-# landings, at least 0.8 um from every drop and 1 um from other links.
-proc free {target} {
-    for {set step 0} {$step < 2000} {incr step} {
-        foreach x [list [expr {$target + $step * 0.1}] [expr {$target - $step * 0.1}]] {
-            set clear 1
-            foreach used $::drops {
-                if {abs($x - $used) < 0.8} { set clear 0; break }
+        set flipped [expr {!$flipped && $d eq $previous && $d ne $body}]
+        set previous $d
+        set side [expr {$flipped ? -1 : 1}]
+        foreach {net x} [list $s [expr {$cx - $side * $strip}] $d [expr {$cx + $side * $strip}]] {
+            if {$net eq $body} {
+                rect metal1 [expr {$x - 0.115}] [lindex $bridge 0] [expr {$x + 0.115}] [lindex $bridge 1]
+                lappend bridged $x
+                continue
             }
-            foreach used $::links {
-                if {abs($x - $used) < 1.0} { set clear 0; break }
+            centred via1 $x $via_y 0.26 0.32
+            pin $row $net $x $via_y
+        }
+        if {[string match dummy_* $label]} {
+            rect metal1 [expr {$cx - $strip - 0.115}] [lindex $tie 0] [expr {$cx + $strip + 0.115}] [lindex $tie 1]
+        }
+        lappend centres $cx
+        lappend gates [expr {[string match dummy_* $label] ? "" : $g}]
+        incr index
+    }
+
+    set used {}
+    set first 0
+    while {$first < [llength $gates]} {
+        set net [lindex $gates $first]
+        set last $first
+        while {$last + 1 < [llength $gates] && [lindex $gates [expr {$last + 1}]] eq $net} { incr last }
+        if {$net ne ""} {
+            if {$last > $first} {
+                set boundary [expr {$first + ($last - $first + 1) / 2}]
+                set x [expr {$start + $boundary * $step}]
+            } elseif {$l >= 0.6} {
+                set x [lindex $centres $first]
+            } else {
+                set boundary [expr {$first in $used ? $first + 1 : $first}]
+                lappend used $boundary
+                set x [expr {$start + $boundary * $step}]
+            }
+            set strap_low [expr {min([lindex $centres $first] - $contact, $x - 0.16)}]
+            set strap_high [expr {max([lindex $centres $last] + $contact, $x + 0.16)}]
+            rect metal1 $strap_low [expr {$gate_y - 0.115}] $strap_high [expr {$gate_y + 0.115}]
+            centred via1 $x $gate_y 0.32 0.26
+            pin $row $net $x $gate_y
+        }
+        set first [expr {$last + 1}]
+    }
+
+    set stop [expr {$start + $index * $step}]
+    if {$body ni {vdd vss}} {
+        set taps [lindex $bridged 0]
+        if {$stop - $start > 15.0} {
+            lappend taps [lindex $bridged end]
+            lappend ::rings [list $body {*}$taps]
+        }
+        foreach x $taps {
+            centred via1 $x $via_y 0.26 0.32
+            pin $row $body $x $via_y
+        }
+    }
+    lassign $bar y1 y2
+    rect mcon $start $y1 $stop $y2
+    rect metal1 [expr {$start - 0.06}] [expr {$y1 - 0.03}] [expr {$stop + 0.06}] [expr {$y2 + 0.03}]
+    set outer [expr {$row eq "P" ? $y2 + 0.03 : $y1 - 0.03}]
+    if {$body in {vdd vss}} {
+        lappend ::stubs [list $row [expr {($start + $stop) / 2.0}] $outer]
+    }
+    grow $row $start $stop $outer
+    set ::edge($row) [expr {$stop + $::gap}]
+    set ::last_body($row) [list $body $::edge($row)]
+}
+
+# Finger names in the order a b b a a b b a ..., so each side has its
+# centroid at the middle of the row.
+proc interleave {a b} {
+    set names {}
+    for {set position 0} {$position < 2 * $::fingers($a)} {incr position} {
+        lappend names [expr {$position % 4 == 0 || $position % 4 == 3 ? $a : $b}]
+    }
+    return $names
+}
+
+proc units {stem count} {
+    set names {}
+    for {set index 1} {$index <= $count} {incr index} { lappend names $stem$index }
+    return $names
+}
+
+# RESISTORS
+# The kit's snake of nx segments extracts as nx l + 1.41 - 0.21 nx, once l is
+# on the 0.01 um grid; off it, the generator draws a snake some 0.4 um short.
+# Its ends lie at the bottom of the first and last segments, so a snake in
+# the lower row is turned upside down to face the channel.
+proc resistor {row name} {
+    set count $::resistor_segments($name)
+    set segment [format %.2f [expr {($::resistor_length($name) - 1.41 + 0.21 * $count) / $count}]]
+    set reach [expr {($count - 1) / 2.0 * 1.17}]
+    set half_w [expr {$reach + 0.91}]
+    set half_h [expr {$segment / 2.0 + 1.905}]
+    set left $::edge($row)
+    if {[info exists ::last_resistor($row)] && $::last_resistor($row) == $left} {
+        set left [expr {$left - $::gap + $::resistor_gap}]
+    }
+    set rx [expr {$left + $half_w}]
+    if {$row eq "P"} {
+        set ry [expr {$::pmos_floor + $half_h}]
+        set ends [list [expr {$ry - $segment / 2.0 - 1.34}] [expr {$ry - $segment / 2.0 + 0.82}]]
+        set via_y [expr {[lindex $ends 0] + 0.3}]
+        set outer [expr {$ry + $half_h}]
+    } else {
+        set ry [expr {$::nmos_ceiling - $half_h}]
+        set ends [list [expr {$ry + $segment / 2.0 - 0.82}] [expr {$ry + $segment / 2.0 + 1.34}]]
+        set via_y [expr {[lindex $ends 1] - 0.3}]
+        set outer [expr {$ry - $half_h}]
+    }
+    if {$::drawing} {
+        place $left [expr {$ry - $half_h}]
+        magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 $name l $segment nx $count snake 1
+        if {$row eq "N"} {
+            select cell $name
+            upsidedown
+            select clear
+        }
+    }
+    lassign $ends y1 y2
+    foreach net $::resistor($name) x [list [expr {$rx - $reach}] [expr {$rx + $reach}]] {
+        rect mcon [expr {$x - 0.345}] [expr {$y1 + 0.1}] [expr {$x + 0.345}] [expr {$y2 - 0.1}]
+        rect metal1 [expr {$x - 0.405}] [expr {$y1 + 0.04}] [expr {$x + 0.405}] [expr {$y2 - 0.04}]
+        centred via1 $x $via_y 0.26 0.32
+        pin $row $net $x $via_y
+    }
+    grow $row $left [expr {$left + 2 * $half_w}] $outer
+    set ::edge($row) [expr {$left + 2 * $half_w + $::gap}]
+    set ::last_resistor($row) $::edge($row)
+}
+
+proc align {} {
+    set x [expr {max($::edge(P), $::edge(N))}]
+    set ::edge(P) $x
+    set ::edge(N) $x
+}
+
+# ROWS
+proc rows {} {
+    array unset ::finger_count
+    set ::dummies 0
+    set ::pins {}
+    set ::stubs {}
+    set ::rings {}
+    array unset ::last_resistor
+    array unset ::last_body
+    foreach row {P N} {
+        set ::edge($row) 0.0
+        set ::row_low($row) 1e9
+        set ::row_high($row) -1e9
+        set ::row_outer($row) [expr {$row eq "P" ? -1e9 : 1e9}]
+    }
+
+    # bias
+    fingers P vdd {power_ibias}
+    fingers P vdd {tail_feed}
+    fingers P vdd {feed_switch}
+    fingers P vdd [concat [lreverse [units sink_feed $::sink_feeds]] diode [units tail $::tail_units]]
+    fingers P vdd {tail_switch}
+    fingers N vss {park_sink park_tail_gate}
+    fingers N vss {replica}
+    fingers N vss {tail_diode}
+
+    # input pair over the sinks, centre on centre
+    set pair [interleave inp inn]
+    set sinks [interleave sink_a sink_b]
+    set middle [expr {max($::edge(P) + [row_width $pair 1] / 2.0, $::edge(N) + [row_width $sinks 1] / 2.0)}]
+    set ::edge(P) [expr {$middle - [row_width $pair 1] / 2.0}]
+    set ::edge(N) [expr {$middle - [row_width $sinks 1] / 2.0}]
+    fingers P tail $pair 1
+    fingers N vss $sinks 1
+
+    # level shift and loads over the cascodes and the second pair
+    resistor P shift
+    fingers P vdd {tail_keep}
+    resistor P load_a
+    resistor P load_b
+    resistor P second_load_a
+    resistor P second_load_b
+    fingers N vss {park_tail park_drain_a park_drain_b}
+    fingers N vss [interleave cascode_a cascode_b] 1
+    fingers N vss {park_fold_a park_fold_b}
+    fingers N vss {second_a second_b}
+
+    # output stage, the mirror inputs over the output pair
+    set lead [expr {[row_width out_switch 0] + $::body_gap + [row_width copy_switch 0] + $::gap}]
+    set ::edge(N) [expr {max($::edge(N), $::edge(P) + $lead)}]
+    set ::edge(P) [expr {$::edge(N) - $lead}]
+    fingers P vdd {out_switch}
+    fingers P vdd {copy_switch}
+    fingers P out_supply [concat down_diode down_copy up_diode [units pull_up $::pull_ups]]
+    fingers P vdd {park_decide}
+    fingers N vss {out_pair_a out_pair_b}
+    fingers N vss {park_down_gate}
+    fingers N vss [concat down_gate_diode [units pull_down $::pull_downs]]
+
+    # buffer, wake delay and control
+    align
+    fingers P vdd {sharp_p}
+    fingers P vdd {buffer_p1}
+    fingers P vdd {buffer_p2}
+    fingers P vdd {out_p}
+    fingers P vdd {sharp_enable}
+    fingers N vss {sharp_n}
+    fingers N vss {buffer_n1 buffer_n2}
+    fingers N vss {out_n}
+    fingers N vss {second_tail}
+    fingers N vss {out_tail}
+    fingers N vss {park_second_tail park_out_tail}
+    fingers N vss {down_switch}
+    fingers P vdd {load_switch}
+    align
+    fingers P vdd {ready_p}
+    fingers N vss {ready_n}
+    fingers N vss {ready_cap}
+    align
+    fingers P vdd {idle_p1 idle_p2}
+    fingers P vdd {idle_inv_p}
+    fingers N vss {idle_n1}
+    fingers N vss {idle_n2}
+    fingers N vss {idle_inv_n}
+}
+
+# ROUTING
+# A net of both rows keeps one channel track in the row where its ends spread
+# wider. Its ends in the other row are grouped where they lie close together,
+# and each group gets a track piece of its own with a link to the main track.
+# Nets of one row and the bias and control nets are routed over their row
+# instead, above the PMOS via1s and below the NMOS ones, where no other metal3
+# lies; a bias net of both rows is linked straight across. No other metal4 is
+# drawn, so a link keeps clear only of other links. A net that is a guard
+# ring's body is routed as two nets, one for each half of the ring, since the
+# ring's contact bar joins them. Each part is packed with the shortest pieces
+# nearest the via1s.
+set cluster_gap 8.0
+set off_channel {ibias sink_gate tail_gate idle idle_b core_on core_off park load_top ready}
+array set outside {P above N below}
+
+proc free {target} {
+    for {set step 0} {$step < 4000} {incr step} {
+        foreach x [list [expr {$target + $step * 0.05}] [expr {$target - $step * 0.05}]] {
+            set clear 1
+            foreach link $::links {
+                if {abs($x - [lindex $link 2]) < 0.8} { set clear 0; break }
             }
             if {$clear} { return [format %.2f $x] }
         }
     }
     error "no room for a link near $target"
 }
-set links {}
-foreach net $channel(P) {
-    if {![info exists reach(P/$net)] || ![info exists reach(N/$net)]} { continue }
-    lassign $reach(P/$net) low_p high_p
-    lassign $reach(N/$net) low_n high_n
-    set column [free [expr {(max($low_p, $low_n) + min($high_p, $high_n)) / 2.0}]]
-    lappend links $column
-    set top [track_y P $net]
-    set bottom [track_y N $net]
-    rect metal2 [expr {$column - 0.1}] $top [expr {$column + 0.1}] $bottom
-    centred via2 $column $top 0.4 0.4
-    centred via2 $column $bottom 0.4 0.4
-    land P $net $column
-    land N $net $column
+
+proc span {pins} {
+    set xs {}
+    foreach index $pins { lappend xs [lindex $::pins $index 2] }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 
-# TRACKS
+proc whole {key} {
+    regsub {:[0-9]+$} $key "" key
+    return $key
+}
+
+# The other side's net of a differential pair. Its track must not be a
+# neighbour, because the coupling between the two sides cuts the gain.
+proc partner {key} {
+    set key [whole $key]
+    if {[regsub {_a$} $key _b partner] || [regsub {_b$} $key _a partner]} { return $partner }
+    return ""
+}
+
+proc plan_channel {} {
+    array unset ::reach
+    array unset ::piece
+    set ::links {}
+    set names {}
+    set index 0
+    foreach pin $::pins {
+        lassign $pin row net x
+        foreach ring $::rings {
+            lassign $ring body left right
+            if {$net eq $body && $x > ($left + $right) / 2.0} { set net $net:right }
+        }
+        lappend members($net/$row) $index
+        if {$net ni $names} { lappend names $net }
+        incr index
+    }
+
+    foreach net $names {
+        set rows {}
+        foreach row {P N} {
+            if {[info exists members($net/$row)]} { lappend rows $row }
+        }
+        if {[llength $rows] == 1 || $net in $::off_channel} {
+            foreach row $rows {
+                foreach index $members($net/$row) { set ::piece($index) $::outside($row)/$net }
+            }
+            if {[llength $rows] == 2} {
+                lassign [span $members($net/P)] low_p high_p
+                lassign [span $members($net/N)] low_n high_n
+                set column [free [expr {(max($low_p, $low_n) + min($high_p, $high_n)) / 2.0}]]
+                lappend ::links [list above/$net below/$net $column]
+            }
+            continue
+        }
+        lassign [span $members($net/P)] low_p high_p
+        lassign [span $members($net/N)] low_n high_n
+        set main [expr {$high_p - $low_p >= $high_n - $low_n ? "P" : "N"}]
+        set other [expr {$main eq "P" ? "N" : "P"}]
+        lassign [span $members($net/$main)] low high
+        foreach index $members($net/$main) { set ::piece($index) $main/$net }
+
+        set groups {}
+        set group {}
+        set last {}
+        foreach index [lsort -command [list apply {{a b} {
+            expr {[lindex $::pins $a 2] < [lindex $::pins $b 2] ? -1 : 1}
+        }}] $members($net/$other)] {
+            set x [lindex $::pins $index 2]
+            if {$last ne "" && $x - $last > $::cluster_gap} {
+                lappend groups $group
+                set group {}
+            }
+            lappend group $index
+            set last $x
+        }
+        lappend groups $group
+        set number 0
+        foreach group $groups {
+            set key $other/$net:[incr number]
+            foreach index $group { set ::piece($index) $key }
+            lassign [span $group] group_low group_high
+            set target [expr {min(max(($group_low + $group_high) / 2.0, $low), $high)}]
+            lappend ::links [list $main/$net $key [free $target]]
+        }
+    }
+
+    foreach index [array names ::piece] {
+        lappend ::reach($::piece($index)) [lindex $::pins $index 2]
+    }
+    foreach link $::links {
+        lassign $link from to column
+        lappend ::reach($from) $column
+        lappend ::reach($to) $column
+    }
+
+    array unset ::label
+    foreach net $::ports {
+        foreach key [list P/$net N/$net above/$net below/$net] {
+            if {[info exists ::reach($key)]} {
+                set ::label($net) $key
+                break
+            }
+        }
+    }
+    foreach row {P N above below} {
+        set spans {}
+        foreach key [array names ::reach $row/*] {
+            set low [expr {[tcl::mathfunc::min {*}$::reach($key)] - 0.35}]
+            set high [expr {[tcl::mathfunc::max {*}$::reach($key)] + 0.35}]
+            if {$key in [array get ::label]} { set low [expr {$low - 0.8}] }
+            lappend spans [list $key $low $high [expr {$high - $low}]]
+        }
+        set tracks {}
+        foreach span [lsort -real -index 3 [lsort -real -index 1 $spans]] {
+            lassign $span key low high
+            set partner [partner $key]
+            set track 0
+            while 1 {
+                set clear 1
+                foreach used [lindex $tracks $track] {
+                    lassign $used used_low used_high
+                    if {$low < $used_high + 0.4 && $high > $used_low - 0.4} { set clear 0; break }
+                }
+                foreach near [list [expr {$track - 1}] [expr {$track + 1}]] {
+                    foreach used [lindex $tracks $near] {
+                        lassign $used used_low used_high used_key
+                        if {$used_key eq $partner && $low < $used_high && $high > $used_low} { set clear 0 }
+                    }
+                }
+                if {$clear} { break }
+                incr track
+            }
+            while {$track >= [llength $tracks]} { lappend tracks {} }
+            lset tracks $track [concat [lindex $tracks $track] [list [list $low $high [whole $key]]]]
+            set index_of($key) $track
+        }
+        set count($row) [llength $tracks]
+    }
+
+    # channel tracks downward from y = 0
+    set total [expr {$count(P) + $count(N)}]
+    set ::nmos_ceiling [expr {-($total - 0.5) * $::pitch - 1.0}]
+    foreach key [array names index_of] {
+        set track $index_of($key)
+        switch [lindex [split $key /] 0] {
+            P { set ::track_y($key) [expr {-($track + 0.5) * $::pitch}] }
+            N { set ::track_y($key) [expr {-($total - $track - 0.5) * $::pitch}] }
+            above { set ::track_y($key) [expr {$::pmos_floor + 2.0 + $track * $::pitch}] }
+            below { set ::track_y($key) [expr {$::nmos_ceiling - 2.0 - $track * $::pitch}] }
+        }
+    }
+}
+
+set drawing 0
+set nmos_ceiling 0.0
+rows
+plan_channel
+set drawing 1
+rows
+
+# WIRES
+set index 0
+foreach pin $pins {
+    lassign $pin row net x y
+    set ty $track_y($piece($index))
+    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
+    centred via2 $x $ty 0.4 0.4
+    incr index
+}
+foreach link $links {
+    lassign $link from to x
+    rect metal4 [expr {$x - 0.15}] $track_y($from) [expr {$x + 0.15}] $track_y($to)
+    centred via3 $x $track_y($from) 0.4 0.4
+    centred via3 $x $track_y($to) 0.4 0.4
+}
 foreach key [array names reach] {
-    lassign [split $key /] side net
-    lassign $reach($key) low high
-    set y [track_y $side $net]
-    rect metal3 [expr {$low - 0.3}] [expr {$y - $track_width / 2.0}] [expr {$high + 0.3}] [expr {$y + $track_width / 2.0}]
+    set low [expr {[tcl::mathfunc::min {*}$reach($key)] - 0.35}]
+    set high [expr {[tcl::mathfunc::max {*}$reach($key)] + 0.35}]
+    set y $track_y($key)
+    rect metal3 $low [expr {$y - $track_width / 2.0}] $high [expr {$y + $track_width / 2.0}]
+}
+
+# RAILS
+# A row of fingers on a supply body reaches its rail by a metal1 stub from
+# the middle of its contact bar.
+set left [expr {min($row_low(P), $row_low(N))}]
+set right [expr {max($row_high(P), $row_high(N))}]
+set rail(P) [list [expr {$row_outer(P) + 0.6}] [expr {$row_outer(P) + 1.6}]]
+set rail(N) [list [expr {$row_outer(N) - 1.6}] [expr {$row_outer(N) - 0.6}]]
+foreach row {P N} {
+    rect metal1 $left [lindex $rail($row) 0] $right [lindex $rail($row) 1]
+}
+foreach stub $stubs {
+    lassign $stub row x y
+    set to [expr {$row eq "P" ? [lindex $rail(P) 0] : [lindex $rail(N) 1]}]
+    rect metal1 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $to
 }
 
 # PORTS
-# Each label sits at the left end of the port's track.
 set index 1
-foreach {net side} $port_channel {
-    set y [track_y $side $net]
-    set low [lindex $reach($side/$net) 0]
-    rect metal3 [expr {$low - 0.3}] [expr {$y - $track_width / 2.0}] [expr {$low + 0.5}] [expr {$y + $track_width / 2.0}]
-    label $net c metal3
+foreach net $ports {
+    if {$net in {vdd vss}} {
+        lassign $rail([expr {$net eq "vdd" ? "P" : "N"}]) y1 y2
+        rect metal1 $left $y1 [expr {$left + 1.0}] $y2
+        label $net c metal1
+    } else {
+        set key $label($net)
+        set low [expr {[tcl::mathfunc::min {*}$reach($key)] - 1.15}]
+        set y $track_y($key)
+        rect metal3 $low [expr {$y - $track_width / 2.0}] [expr {$low + 0.8}] [expr {$y + $track_width / 2.0}]
+        label $net c metal3
+    }
     port make $index
     incr index
 }

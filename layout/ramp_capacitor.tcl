@@ -8,7 +8,7 @@ load ramp_capacitor -silent
 snap internal
 
 # UNIT GEOMETRY (um, from the unit's lower-left corner, as the kit's generator draws it)
-set size 10.0
+set size 10.3
 set unit_w [expr {$size + 1.86}]        ;# metal3 bottom plate
 set unit_h [expr {$size + 0.4}]
 set plate_top [expr {$size + 0.005}]    ;# top-plate metal4 edges
