@@ -38,7 +38,7 @@ cready clock_ready 0 50f
 .option trtol=1 klu
 .control
 save i(vsupply) i(vreference) v(clock_ready) v(clock_out) v(xdut.vdd_logic)
-tran 2n 14u 0 1n
+tran 2n 14u 0 0.5n
 let current = -i(vsupply) - i(vreference)
 
 $ running once clock_ready is up, and off after the last phase and the qualifier supply have gone

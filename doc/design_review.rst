@@ -310,3 +310,79 @@ comparator pair. Their findings are C1 to C25.
      - No buffer; the 5 pF on V1 is sized from the kick of a ramp reset,
        not from the threshold.
      - threshold bench; mismatch sweep through the trim
+
+Review of the drawn core
+------------------------
+
+The drawn core was read as netlists and waveforms after a clean-clone run:
+the extracted comparator's internal nodes at tt, slow and fast, the trim logs,
+and the trim bench run at the skewed process corners and on other corners'
+headers. The rows below are those that this revision of the core closes or
+keeps open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The folded-cascode comparator missed the delay row 2.6 to 3.3 times
+       (26.4, 33.0 and 26.1 ns extracted): two lags of about 6.7 ns and a
+       second stage that slewed 0.42 V on 3 uA.
+     - serious
+     - Three candidates simulated side by side; the kept one is parked by
+       the latch while its ramp is held, so it runs on about 49 uA when
+       active, with a chain of lags near 1 ns and a matched class-AB output.
+       7.85, 7.54 and 9.07 ns extracted alone, 8.61, 9.86 and 8.24 ns in the
+       macro's bench.
+     - comparator_delay in both configurations; the comparator note's
+       tables
+   * - D2
+     - The skewed third inverter let the comparator fire 34 mV early at sf,
+       -40 C and 1.98 V, and the trimmed drift read +7.43% there.
+     - serious
+     - The output stage's trip is set by copies of one unit; no skewed
+       device sets the decision.
+     - ``make comparator-corners`` at tt, slow, fast, sf and fs (crossings
+       note)
+   * - D3
+     - The drift was almost all supply: -1.67% and +1.99% at slow and
+       -40 C.
+     - serious
+     - Loop t_d nearly independent of the supply, and the array's switch
+       drivers on a regulated 1.45 V (switch supply).
+     - supply_sensitivity row on the trim bench (-0.09, -0.08 and -0.10%)
+   * - D7
+     - Every net of the drawn comparator ran on a full-width channel track.
+     - serious
+     - Stages in signal-flow order, each net between its own devices; each
+       signal node's extracted wiring beside its estimate in the comparator
+       note.
+     - comparator configuration; comparator note
+   * - D8
+     - Offset sigma 1.88 mV extracted in the comparator's own
+       configuration.
+     - minor
+     - 1.71 mV now; the pair, the output mirrors and the sinks share it.
+       The 1.7 mV aim is missed by 0.01 mV.
+     - comparator_offset_sigma in both configurations
+   * - D10
+     - The supply split did not close: about +0.7% at 1.98 V was not
+       explained.
+     - serious
+     - ``benches/supply_decomposition.py`` splits the half period; the
+       loop t_d of the whole circuit moved 13.4 ns (the model had read 7 ns),
+       which closes it. The switches' share is now within 0.02%.
+     - supply note
+   * - D11
+     - The plan had three rules for the comparator's delay, while the
+       period sees the loop t_d.
+     - serious
+     - One rule on the model's loop t_d, printed as delay_supply_ns and
+       delay_curvature_ns; the supply part is open at slow (-1.35 ns, the
+       bias block's current rises 7%).
+     - loop_delay_supply and loop_delay_curvature rows; signoff/pending

@@ -99,7 +99,7 @@ def pin_sources(run):
 
 
 def deck(run, header, netlist, title="festrimclock wakeup", qualifier="../qualifier_cosim.spice", setup=(),
-         probes=PROBES):
+         probes=PROBES, max_step="1n"):
     """The macro's deck for one run, with the qualifier view named and any lines of set-up after the loads."""
     lines = [
         f"{title} {run.name}",
@@ -117,7 +117,7 @@ def deck(run, header, netlist, title="festrimclock wakeup", qualifier="../qualif
         ngspice.TRANSIENT_OPTIONS,
         ".control",
         "save " + " ".join(probes),
-        f"tran 2n {run.stop:.12g} 0 1n",
+        f"tran 2n {run.stop:.12g} 0 {max_step}",
         "wrdata waves.txt " + " ".join(probes),
         ".endc",
         ".end",

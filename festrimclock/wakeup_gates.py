@@ -44,7 +44,10 @@ def build_gates(folder):
 
 def deck(run, header, netlist):
     setup = ["* The qualifier supply starts collapsed, with every cell node at ground.", ".ic v(xdut.vdd_logic)=0"]
-    return wakeup.deck(run, header, netlist, "festrimclock gate-level wakeup", "../qualifier_gates.spice", setup, PROBES)
+    # The cell flip-flops at fast resolve a clock_raw edge wrongly when one step
+    # of 1 ns spans it (doc/notes/timestep.rst), so this run steps at 0.5 ns.
+    return wakeup.deck(run, header, netlist, "festrimclock gate-level wakeup", "../qualifier_gates.spice", setup, PROBES,
+                       max_step="0.5n")
 
 
 # MEASUREMENT

@@ -1,251 +1,366 @@
-Comparator: ramp loading, delay and offset
+Comparator: delay, offset and ramp loading
 ==========================================
 
-The comparator (``cells/comparator.sch``) is a folded cascode. A
-pfet_01v8_lvt pair (W 96, L 2, body on the tail) on a 6-unit tail folds into
-two nfet_01v8 sinks (W 64, L 4) of 7 units each, so that each sink carries
-more than the whole tail. NMOS lvt cascodes (W 24, L 1) hold the input
-drains near 0.1 V and pass the fold currents up into two res_high_po loads
-(about 78 kOhm). The fold nodes swing little about their balance point and
-feed an NMOS pair with an lvt PMOS mirror (second stage). Two inverters
-restore the edge into the latch. One unit is the ``ibias`` current, 1.09 uA
-at tt (``signoff sim signoff/festrimclock.toml bias --corner tt``, 1.61 uA
-at fast).
+Each comparator decides only while its own ramp rises. The latch output that
+holds that ramp at ground (clock_raw for comparator A, clock_raw_b for B)
+parks it, so the active comparator can spend about 49 uA and the parked one
+about 4 uA, about 26 uA each on average. ``cells/comparator.py`` types out
+``cells/comparator.sch`` from the sizes at its top, and
+``layout/comparator.tcl`` draws it.
 
-=========  =====  ============================================
+=========  =====  ================================================
 port       dir    use
-=========  =====  ============================================
+=========  =====  ================================================
 inp        in     ramp, 0 V to V1
 inn        in     threshold V1
 out        out    set or reset of the latch, high after the crossing
-ibias      in     nfet sink of the bias block
+ibias      in     nfet sink of the bias block (one unit)
+park       in     high while the comparator's own ramp is held
 core_on    in     low while powered down
 core_off   in     high while powered down
-=========  =====  ============================================
+=========  =====  ================================================
 
-Input drains and ramp loading
------------------------------
+Design
+------
 
-The input drains must stay below the ramp's lowest voltage plus the lvt
-threshold, which is about 0.15 V at ff and 125 C. The cascode gate is a
-diode (nfet_01v8, W 6, L 1) fed with one unit, so the drains sit at the
-difference of a regular and an lvt gate-source voltage, which falls slightly
-with temperature. The sink gate comes from a replica stack (lvt cascode and
-a sink copy, fed with two units) held at the same drain voltage, so the
-sinks keep their ratio to the tail although they sit at the edge of
-saturation. While the ramp is low the ramp-side cascode carries only one
-unit and its drain rises by about 50 mV. We read these levels with the
-ramp at ground, 2 us after enable (scratch copy of the delay run, inn
-through 20 kOhm):
+- Input stage: a pfet_01v8_lvt pair (W 150, L 1.28, 192 um2 a side, body on
+  the tail) on an 11-unit tail folds into NMOS sinks of 13 units. The lvt
+  cascodes (W 10, L 0.5) take their gates from the tail through a 110 kOhm
+  res_high_po fed by the one tail unit that stays on while parked, so the
+  input drains follow the lower input: about 0.13 V with the ramp at ground
+  (0.09 V at ff and 125 C) and 0.3 to 0.45 V at the crossing. The input
+  devices stay saturated over the ramp, and the sinks leave triode where the
+  speed is needed.
+- Fold loads of 50 kOhm (gain about 5) and a resistively loaded NMOS second
+  stage (45 kOhm, gain about 3). Every node before the decision is a linear
+  lag of about 1 ns.
+- Output stage: an NMOS pair into two lvt diodes, whose unit copies pull
+  ``decide`` up and, through an NMOS mirror, down. Both sides are copies of
+  one unit, so the trip of ``decide`` is set by matching. Then the inverters
+  ``sharp``, ``buffer`` and ``out``.
+- Parking: hvt switches cut the switched tail, the loads and the output
+  stage's supply, ``decide`` is parked high, and a one-unit feed keeps the
+  sink line alive (three units while active), so waking recharges no large
+  gate. ``out`` is held low for about 30 ns after park falls while the stages
+  settle. ``idle_n1`` is weak (W 0.5, L 16), so a comparator parks about 6 ns
+  after its own trip: parking on the latch's toggle alone gave a set pulse of
+  0.45 ns at fast, which the latch and the qualifier's cells resolved wrongly
+  in the 1 ns-step whole-circuit runs. The set pulse is now 6.1 ns at fast and
+  10.7 ns at slow (macro bench, schematic).
+- Power-down: every node is parked at a rail and every device with the supply
+  across it is hvt, at least 1 um long or in an off stack. ``copy_switch``
+  puts ``down_copy`` in an off stack, since without it 252 nA ran through the
+  output mirror at ff, 1.98 V and 125 C; with it the comparator draws 2.55 nA
+  there.
 
-==========  =============  ============
-corner      ramp-side [V]  V1-side [V]
-==========  =============  ============
-tt, 27 C    0.128          0.076
-tt, 125 C   0.113          0.067
-ff, 27 C    0.138          0.081
-ff, 125 C   0.123          0.073
-==========  =============  ============
+The delay is a chain of lags. Read on the schematic at tt from the
+comparator's internal nodes (input crossing to each pair of nodes balancing):
+input drains 1.5 ns, fold nodes 2.6 ns, second stage 3.4 ns, output mirror
+3.9 ns, the inverter after ``decide`` 6.1 ns, out 6.2 ns. The input drains
+carry the channel charge of the large pair (its Cgd alone is about 1 ns of
+lag) and the fold node adds about 1 ns, so the first stage sets most of it.
+
+Candidates
+----------
+
+Three topologies were simulated side by side on ``benches/comparator_alone.sp``
+(schematic with estimated wire loads, ideal 1.1 uA bias sink), each over the
+45 points of tt, slow, fast, sf and fs at -40, 27 and 125 C and 1.62, 1.8 and
+1.98 V. The parked comparator was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - delay, 45 points
+     - offset sigma (30 seeds)
+     - charge residual
+     - current at tt
+     - verdict
+   * - integrating node held at the trip of a replica of the output stage,
+       folded input (no parking)
+     - 13.0 to 18.2 ns
+     - 1.45 mV
+     - 3.83 fC at ff
+     - 23 to 26 uA
+     - the output stage needs 5.5 to 7.4 ns after its input trips, on about
+       0.3 uA a pull-up unit
+   * - folded input, two resistively loaded stages into a mirror output
+       stage (no parking)
+     - 6.04 to 9.36 ns
+     - 2.03 mV
+     - 3.76 fC at ff
+     - 26.5 uA
+     - 1.5 times the current reached 5.7 ns at tt, over the budget
+   * - the same chain with the idle comparator parked (v15)
+     - 5.01 to 7.67 ns
+     - 1.32 mV (1.60 mV over 100 seeds)
+     - 2.20 fC at ff
+     - 55.0 active, 5.5 parked, 32.2 uA average
+     - kept; 252 nA in power-down
+   * - v15 with all resistors at W 0.35, narrower sinks (v16)
+     - 4.91 to 7.34 ns
+     - 1.83 mV
+     - 2.69 fC at ff
+     - 48.9 / 3.8 / 28.5 uA
+     - offset too close to 2 mV once extracted
+   * - v16 with W 0.69 resistors and W 6.86 sink units (v18, built)
+     - 5.46 to 7.74 ns at 1.62 V
+     - 1.65 mV
+     - 2.33 fC at ff
+     - about 49 / 4 / 26 uA
+     - drawn
+
+Each row's figures come from its own runs of ``signoff sim
+sweeps/comparator_corners.toml comparator_alone --schematic`` and ``signoff
+sim signoff/comparator.toml comparator_alone --schematic --samples 30``. A
+larger output mirror and output pair (W 4, L 1) cut the offset sigma of v18 to
+1.48 mV but made it 8.0 to 11.4 ns at 1.62 V, because ``decide`` then carries
+four times the gate.
+
+Ramp loading
+------------
 
 ``benches/comparator_charge.py`` measures the charge that one comparator
-draws from its ramp. The comparator runs with its real bias block and
-latch load, the second comparator sits on the same threshold with its ramp
-at ground, inp is driven by an ideal PWL from 0 to 0.5 V in 500 ns, and the
-charge is the integral of that source's current over the ramp. The
-residual is the departure from the straight line through the 27 and 125 C
-values. The script also prints the mean current that the threshold source
-absorbs during the ramp (``push_na``). With ``--string`` inn is fed through
-20 kOhm and 1 pF instead of an ideal 0.5 V.
-
-Before, the first-cut comparator (``python3 benches/comparator_charge.py
---cell NETLIST --corners tt,ff`` on the former netlist, inn ideal):
-
-======  ======  =======  =======  =======  =======  =======
-corner   -40 C   -10 C    27 C     60 C     90 C    125 C
-======  ======  =======  =======  =======  =======  =======
-tt      81.2    112.1    152.2    187.3    216.3    245.2
-ff      134.0   168.1    207.9    238.6    261.5    281.7
-======  ======  =======  =======  =======  =======  =======
-
-The worst residual was 7.5 fC at tt and 23.4 fC at ff. After
-(``python3 benches/comparator_charge.py``, inn ideal, charge in fC,
-residual in parentheses):
+draws from a 0 to 0.5 V ramp in 500 ns, with its real bias block and latch
+load and the second comparator parked by the latch; the residual is the
+departure from the straight line through the 27 and 125 C values. Schematic,
+charge in fC with the residual in parentheses:
 
 ======  =============  =============  ======  =============  =============  ======
 corner  -40 C          -10 C          27 C    60 C           90 C           125 C
 ======  =============  =============  ======  =============  =============  ======
-tt      18.85 (+0.30)  21.19 (+0.22)  23.96   26.42 (-0.20)  28.76 (-0.27)  31.86
-ss      17.93 (+0.17)  19.94 (+0.14)  22.33   24.46 (-0.12)  26.47 (-0.14)  29.00
-ff      20.44 (+1.97)  23.19 (+1.12)  26.52   29.59 (-0.90)  32.81 (-1.29)  38.30
+tt      16.22 (+0.76)  18.31 (+0.45)  20.81   23.11 (-0.34)  25.40 (-0.44)  28.64
+ss      15.50 (+0.47)  17.31 (+0.29)  19.45   21.43 (-0.20)  23.36 (-0.24)  25.91
+ff      17.41 (+2.33)  19.87 (+1.29)  22.90   25.77 (-0.99)  28.86 (-1.40)  34.35
 ======  =============  =============  ======  =============  =============  ======
 
-The worst residual is 1.97 fC, at ff and -40 C, just inside 2 fC. The
-charge is now mostly the part released at the crossing and its linear
-part is left to the tap trim. With ``--string`` the residuals are the same
-within 0.03 fC. The V1-side device pushes 362 to 390 nA into the threshold
-while the ramp rises, against 75 to 167 nA for the first cut in the same
-run, because its gate area doubled for the offset. Behind 20 kOhm that holds
-the threshold 6.5 mV above the source, changing by 0.7 mV from -40 to
-125 C at tt (``--string``). The threshold drive must therefore stay
-below about 20 kOhm, or be buffered.
+The worst residual is 2.33 fC at ff and -40 C, 0.33 fC over the plan's 2 fC.
+At ff and 125 C the ramp-side device has only about 0.15 V of source-drain
+voltage with the ramp at ground, so it sits near the edge of saturation at
+the bottom of the ramp. The V1-side device pushes 370 to 392 nA into V1 while
+the ramp rises.
 
-Delay and offset
-----------------
+The pair's capacitance also curves the ramp near the top: in the jitter
+bench's run at tt the slope is 1.023 V/us at 0.1 V, 0.990 at 0.4 V and
+0.926 V/us over the last 5 ns before the crossing, because with both inputs
+near V1 the tail no longer follows the ramp alone. That charge is part of the
+figures above, and the trim takes its linear part.
 
-``delay_ns`` and ``offset_mv`` of ``benches/comparator.sp`` (schematic,
-``signoff sim signoff/festrimclock.toml comparator --corner CORNER --at
-temp=-40,27,125 --samples 0``), delay in ns and the offset of the slow ramp
-in mV:
+Figures of the drawn comparator
+-------------------------------
 
-======  ==============  ==============  ==============
-corner  -40 C           27 C            125 C
-======  ==============  ==============  ==============
-tt      14.69 / -1.14   17.07 / -0.66   19.56 / -0.55
-slow    20.60 / -0.51   21.16 / -0.39   22.65 / -0.32
-fast    11.83 / -1.05   14.49 / -0.72   16.99 / -0.68
-======  ==============  ==============  ==============
-
-The fast corner now gives an offset at every temperature, so the early
-trip of the first cut is gone. The delay misses 10 ns at every corner and
-changes by 4.9 ns over temperature at tt (see the attempts below). The
-offset sigma over 30 fixed seeds is 1.42 mV at tt and 27 C (``signoff sim
-signoff/festrimclock.toml comparator --corner tt --samples 30``). It grows
-hot, because the sinks leave saturation: an earlier variant with the same
-input pair gave 1.52 mV at 27 C and 3.07 mV at 125 C in a 30-seed run at
-each temperature.
-
-One comparator draws 24.3 uA from vdd at tt and 27 C with its ramp at
-ground, including its own bias diode (scratch deck), and 20.3 uA at slow.
-
-Power-down
-----------
-
-In power-down ``ibias`` and ``mirror2`` are pulled to vdd by hvt PMOS,
-the sink and cascode gates, both fold nodes and ``second`` are pulled to
-ground, and an hvt PMOS opens the top of the fold loads. ``out`` is then
-low. The fold loads must be opened, because with them at vdd the second
-pair conducts from ``mirror2`` into the parked ``second`` (98 uA in a first
-trial). Every device with the supply across it is hvt, at least 1 um long,
-or in an off stack. An operating point at ff, 1.98 V and 125 C with
-core_off high and the bias block off gives 9.0 nA into the comparator's
-supply, with inn at 0 or 0.5 V (scratch deck, schematic).
-
-Design failures met
--------------------
-
-- Sinks in triode. In the first trials the input drains sat near 50 mV.
-  The sinks' output conductance then equalled the cascodes'
-  transconductance, so half of the signal was lost (first-stage gain 2.1).
-  At 70 to 90 mV (attempt 1 below) the sinks' gds was still half the
-  pair's gm, and the cascodes' threshold mismatch reached the input
-  through it: 2.71 mV of offset sigma over 30 seeds. The cascode diode and
-  the replica were resized to hold the drains near 0.08 V at balance, and
-  the sinks were lengthened to L 4, where their gds falls to about a tenth
-  of their gm.
-- Drains too high. With 0.24 V on the ramp-side drain at ff and 125 C
-  the charge bent up hot (48 fC at 125 C against 22 fC at 27 C). A lvt
-  cascode diode gives a drain voltage that rises with temperature, so the
-  diode is now a regular nfet.
-- Early trip at fast and -40 C. The rest level of ``second`` sat near the
-  trip of the inverter that follows it. The third stage now has a strong
-  hvt PMOS (W 1, L 0.15) against a weak NMOS (W 0.42, L 1), which puts its
-  trip well above that rest level at every corner.
-- Replica density. With the replica cascode at twice the cascodes' current
-  density the sinks ran 28% above their ratio and the comparator drew
-  28 uA at tt. The replica cascode now matches the cascodes' density.
-- Slow sink-gate settling. The sink gates carry about 4 pF. On one unit of
-  feed the gate had not settled 2 us after enable at ss and -40 C. The
-  feed is now two units, and the gate settles within 1% in 1.22 us at slow
-  and -40 C and 0.94 us at tt (scratch copy of the delay run). Until then
-  ``out`` is high, because the sinks can't yet take the tail. The
-  comparator bench holds the latch clear until 1.4 us after enable, and
-  in a 30-seed run at slow and -40 C of an earlier variant with the same
-  feed one sample set the latch when the clear was released. This start-up
-  assertion is open. The wake-up sequence must hold the latch clear until
-  the comparators have settled, or the sink gate needs a start-up charge.
-
-Attempts on the delay
----------------------
-
-The delay target (about 6 ns, at most 8 ns, at most 2 ns of change over
-temperature) is not met. The delay is set by three lags in series, each of
-which grows with the device sizes that the offset needs: the input drain
-node (cascode gate and sink drain capacitance against the cascode gm), the
-fold node (78 kOhm against about 50 fF), and the second stage, whose
-output must slew about 0.5 V on 3 units of current. Scratch figures below
-come from a copy of the delay run of ``benches/comparator.sp`` with inn fed
-through 20 kOhm and 1 pF, at tt and 27 C; signoff figures name their run.
-
-1. Small devices for speed (input W 72, L 2; sinks W 40, L 3; cascodes
-   W 12, L 1; second pair W 2, L 1; lvt mirror W 2, L 1). ``signoff sim
-   signoff/festrimclock.toml comparator --corner tt --samples 30``:
-   12.4 ns and 2.71 mV offset sigma. The second-stage mirror (1.7 mV
-   estimated from the operating point) and the cascodes through the triode
-   sinks (1.1 mV) dominated.
-2. A larger second stage (pair W 4, L 2; mirror W 4, L 4) and sinks W 60,
-   L 4: 23.2 ns (scratch), because the mirror pole slowed the second stage.
-3. More first-stage gain (loads 170 um long, gain 5.0) with a second stage
-   of W 3: 17.0 ns at tt and 20.3 ns at slow (scratch), with an estimated
-   offset sigma of 2.2 mV.
-
-The design kept has the loads and the second stage of attempt 1 scaled up
-(second pair W 4, L 1; mirror W 2, L 2; 3 units) and the larger input
-pair, sinks and cascodes that the offset needs. The next step is a second
-stage that swings less (a clamp on ``second`` referred to the trip of the
-third stage) and more current in the second stage within the 25 uA line.
-
-Layout
-------
-
-``layout/comparator.tcl`` draws the block with the kit's generators
-(``make layout``, plot in ``doc/plots/layout_comparator.png``). The PMOS
-devices and the fold loads sit in a row above one channel of metal3
-tracks, and the NMOS devices in a row below a second channel, one track a
-net in each. A net that both rows use is joined between its two tracks by
-a metal2 link placed near its devices. The tracks are ordered so that the
-fold nodes, the input drains and the nodes of the second stage and the
-inverters are not neighbours.
-
-The matched devices are split into fingers that share one guard ring, in
-the order a b b a a b b a, with a dummy at each end whose terminals are all
-on the body net:
-
-==========  ===============  ===========================
-devices     fingers a side   body and dummies
-==========  ===============  ===========================
-input pair  8 of W 12, L 2   well on ``tail``
-sinks       4 of W 16, L 4   ``vss``
-cascodes    4 of W 6, L 1    ``vss``
-==========  ===============  ===========================
-
-The schematic keeps one device a side, since LVS merges the parallel
-fingers. For the layout the fold loads became res_high_po of W 0.69, the
-narrowest width that the kit draws, with L 170.42 for the same 80.9 kOhm
-at tt. Each is a snake of 9 segments of 18.99 um, which Magic extracts as
-L 170.43. The wire-load estimates were removed, because the extraction
-carries the real wiring. On the schematic the macro's comparator bench
-then gives 16.13 ns and -0.66 mV at tt, against 17.07 ns and -0.66 mV
-before (``signoff sim signoff/festrimclock.toml comparator --corner tt
---schematic``).
-
-``signoff/comparator.toml`` signs the block off alone with
-``benches/comparator_alone.sp``, where inn comes through 20 kOhm and 1 pF,
-ibias is a 1.1 uA sink and out drives one minimum inverter. Figures of
-``signoff run signoff/comparator.toml`` on the extracted layout:
+``signoff run signoff/comparator.toml`` (extracted layout, inn through 20 kOhm
+and 1 pF, ideal 1.1 uA sink, park falling when the delay ramp starts):
 
 =====================  ======  ======  ======  ==============
 figure                 tt      slow    fast    limit
 =====================  ======  ======  ======  ==============
-delay [ns]             24.50   26.76   26.62   at most 10
-offset sigma [mV]      1.89                    at most 2.0
+delay [ns]             7.85    7.54    9.07    at most 10
+offset sigma [mV]      1.71                    at most 2.0
 =====================  ======  ======  ======  ==============
 
-The same bench gives 15.65 ns at tt on the schematic, so the wiring adds
-about 9 ns. Most of it is the capacitance of the fold nodes (about 10 fF
-each to vss and 6 fF to ``cascode_gate``) and of the input drains (more than
-50 fF each), whose tracks span the finger rows. The offset sigma of the
-extracted layout is also higher than the schematic's 1.39 mV in the macro
-bench, which leaves little margin to 2 mV. DRC (KLayout and Magic) is
-clean, LVS matches, and the planted fault
-``tests/faults/comparator_pair_contact.patch`` (one input finger's drain
-via left out) is caught by LVS.
+In the macro's comparator bench (real bias block, both comparators and the
+latch, delay to the latch toggle, comparators extracted) the delay is 8.61,
+9.86 and 8.24 ns at tt, slow and fast. The slow corner is slower there
+because the bias block gives only 0.755 uA at ss and -40 C against 1.09 uA at
+tt.
+
+The plan's target of 8 ns on the extracted comparator is met at tt and slow
+in the comparator's own configuration, and missed at fast (9.07 ns) and in
+the macro's bench (8.61 and 9.86 ns). The limit of 10 ns is met everywhere.
+What sets the floor at these currents: the input drains' lag is the pair's
+own Cgd and drain junction against the cascodes (about 1.5 ns at tt, twice
+that hot), which the 192 um2 that the offset needs fixes; the rest of the
+chain is four lags of about 1 ns on the currents that the 26 uA average
+leaves. Twice the input gm per unit of drain capacitance, that is about twice
+the first stage's current, would be needed for 6 ns hot.
+
+Delay over temperature and supply, extracted (``make comparator-corners``,
+alone bench), delay at 1.62 / 1.8 / 1.98 V, its spread, and the nominal
+offset of the slow ramp:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temp (C)
+     - delay (ns)
+     - change (ns)
+     - offset (mV)
+   * - tt
+     - -40
+     - 7.09 / 6.87 / 6.72
+     - 0.37
+     - +0.04 / -0.04 / -0.11
+   * - tt
+     - 27
+     - 8.02 / 7.85 / 7.73
+     - 0.30
+     - -0.06 / -0.17 / -0.26
+   * - tt
+     - 125
+     - 9.41 / 9.29 / 9.17
+     - 0.24
+     - -0.27 / -0.41 / -0.54
+   * - slow
+     - -40
+     - 7.54 / 7.20 / 7.11
+     - 0.44
+     - +0.08 / +0.02 / -0.04
+   * - slow
+     - 27
+     - 8.34 / 8.11 / 7.92
+     - 0.41
+     - +0.02 / -0.08 / -0.15
+   * - slow
+     - 125
+     - 9.68 / 9.47 / 9.44
+     - 0.24
+     - -0.15 / -0.25 / -0.36
+   * - fast
+     - -40
+     - 7.02 / 6.80 / 6.59
+     - 0.43
+     - +0.12 / -0.00 / -0.12
+   * - fast
+     - 27
+     - 8.00 / 7.79 / 7.59
+     - 0.41
+     - -0.05 / -0.21 / -0.35
+   * - fast
+     - 125
+     - 9.34 / 9.15 / 9.07
+     - 0.27
+     - -0.33 / -0.55 / -0.75
+   * - sf
+     - -40
+     - 7.31 / 6.99 / 6.83
+     - 0.48
+     - +0.18 / +0.08 / -0.00
+   * - sf
+     - 27
+     - 8.24 / 7.99 / 7.93
+     - 0.31
+     - +0.12 / -0.02 / -0.12
+   * - sf
+     - 125
+     - 9.74 / 9.52 / 9.45
+     - 0.29
+     - -0.05 / -0.23 / -0.38
+   * - fs
+     - -40
+     - 6.97 / 6.76 / 6.73
+     - 0.24
+     - -0.08 / -0.14 / -0.19
+   * - fs
+     - 27
+     - 7.78 / 7.72 / 7.71
+     - 0.08
+     - -0.22 / -0.29 / -0.37
+   * - fs
+     - 125
+     - 9.46 / 9.44 / 9.41
+     - 0.05
+     - -0.47 / -0.57 / -0.68
+
+In the macro's bench (``make comparator-corners``, real bias block and
+latch, delay to the latch toggle), delay at 1.62 / 1.8 / 1.98 V:
+
+======  ======================  ======================  ======================
+corner  -40 C                   27 C                    125 C
+======  ======================  ======================  ======================
+tt      8.71 / 8.18 / 7.85      9.01 / 8.61 / 8.27      9.57 / 9.28 / 9.02
+slow    9.86 / 9.16 / 8.68      10.12 / 9.54 / 9.15     10.61 / 10.22 / 9.93
+fast    8.21 / 7.67 / 7.22      8.33 / 7.95 / 7.67      8.79 / 8.49 / 8.24
+sf      9.40 / 8.57 / 8.10      9.49 / 8.94 / 8.52      9.96 / 9.55 / 9.25
+fs      8.34 / 7.92 / 7.63      8.70 / 8.43 / 8.18      9.59 / 9.36 / 9.15
+======  ======================  ======================  ======================
+
+The ss process at 27 and 125 C (a crossing of the ranges, not a sign-off
+corner) misses 10 ns by up to 0.61 ns there, because the bias block's current
+is lowest at ss and the comparator is slowest hot; it is listed in
+``signoff/pending``. The nominal offset stays within -0.44 and +0.16 mV.
+
+The delay follows temperature (about 7, 8 and 9.4 ns at -40, 27 and 125 C)
+much more than process, and moves at most 0.48 ns with the supply. The
+nominal offset stays within -0.75 and +0.18 mV at all 45 points and out is
+low before every crossing, so there is no early trip at sf or fs. The
+delay at 8 V/us, park falling at the ramp's start, is 4.97, 5.26 and 4.75 ns
+at tt, slow and fast and 27 C (schematic v16, a scratch copy of the alone
+bench; v18 was not run at 8 V/us).
+
+Layout
+------
+
+PMOS devices and all resistors lie in a row above a routing channel, NMOS
+devices in a row below; the stages follow the signal from left to right, each
+PMOS over its NMOS. Only nets between the two rows use the channel, and each
+runs only between its own devices. The input pair is 6 + 6 fingers in the
+order a b b a with a dummy at each end in one well on the tail; the sinks are
+4 + 4 and the cascodes 2 + 2 fingers, matched the same way. The block is
+13512 um2.
+
+Wiring capacitance of the signal nodes in the extraction (sum of Magic's
+capacitors on the net) against the schematic's former estimate:
+
+============  ============  ===========  ========
+node          to vss (fF)   total (fF)   estimate
+============  ============  ===========  ========
+drain_a       14.9          63.7         15
+drain_b       12.3          59.3         15
+fold_a        3.6           8.2          3
+fold_b        3.9           9.2          3
+second_a      3.3           6.6          3
+second_b      3.8           6.8          3
+up_gate       0.9           4.6          3
+down_mirror   0.9           3.6          3
+down_gate     2.3           4.8          3
+decide        2.0           5.6          3
+sharp         1.1           3.0          2
+buffer        1.5           4.3          2
+out           0.8           2.5          none
+tail          111.9         189.5        25
+cascode_gate  3.1           6.8          5
+============  ============  ===========  ========
+
+The input drains' excess is coupling inside the devices (to the tail about
+22 fF, to the input about 10 fF, to the sink gate about 9 fF), and most of
+the tail's is the pair's n-well to substrate, so neither is a wire. The
+extraction added 1.6 ns at tt to the schematic's 6.24 ns. DRC (Magic and
+KLayout) is clean, LVS matches, and the planted fault
+``tests/faults/comparator_pair_contact.patch`` (one inp finger's drain via
+left out) is caught by LVS.
+
+Loop delay against the supply
+-----------------------------
+
+The period sees the loop t_d, which the model bench extracts. At slow it
+moves -1.35 ns from 1.62 to 1.98 V (-0.88 ns at fast), against the plan's
+1 ns. Three attempts:
+
+1. The parked comparator v15: 0.71 ns alone at sf and -40 C.
+2. v18: at most 0.48 ns alone over the 45 points. In the macro bench at slow
+   it moves 9.86 to 8.68 ns, because the bias block's current rises from
+   0.755 to 0.808 uA (+7%) between 1.62 and 1.98 V there.
+3. Every mirror and sink of the bias block at twice its length (L 8): the
+   current still rose 5.2% and the start-up took 0.93 us against the row's
+   1 us, so it was not kept.
+
+The whole-circuit supply row (trimmed frequency at 1.62 and 1.98 V against
+1.8 V) is met nonetheless (``doc/notes/supply.rst``). A bias current that does
+not follow the supply (cascoded mirrors in the beta multiplier) is the next
+step.
+
+First drawn comparator
+----------------------
+
+The folded cascode of the first drawn core (pair W 96, L 2 into sinks with
+78 kOhm fold loads and a class-A second stage) was 16.1 ns on the schematic
+and 26.4 / 33.0 / 26.1 ns extracted in the macro's bench, because every net
+ran on a full-width channel track (about 100 fF on each input drain, 208 fF on
+the tail) and its second stage slewed 0.42 V from about 3 uA. Three attempts
+that kept that topology (smaller devices, a larger second stage, more
+first-stage gain) reached 12.4 to 23.2 ns; the candidates above replaced it.
+Its skewed third inverter, which cured an early trip at fast, fired 34 mV
+early at sf, -40 C and 1.98 V.

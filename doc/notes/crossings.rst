@@ -68,3 +68,19 @@ What the crossings show:
   row is pending).
 - The active current reaches 116 and 124 uA at fast and 125 C, where the
   bias current is 1.6 uA; the specification holds it at tt only (84.8 uA).
+
+Comparator at five process corners
+----------------------------------
+
+The parked comparator was run at tt, slow, fast, sf and fs, each at -40, 27
+and 125 C and at 1.62, 1.8 and 1.98 V, extracted, alone and in the macro's
+bench (``make comparator-corners``; the tables are in the comparator note).
+Neither bench trips early anywhere: the nominal offset of the slow ramp lies
+within -0.75 and +0.18 mV alone and within -0.44 and +0.16 mV in the macro's
+bench, and out is low before every crossing, where the first drawn
+comparator fired 34 mV early at sf, -40 C and 1.98 V. Alone the delay is 6.59
+to 9.74 ns. In the macro's bench the ss process at 27 and 125 C misses 10 ns
+by up to 0.61 ns on the bias block's low current there (10.12 ns at 27 C and
+1.62 V, 10.61 and 10.22 ns at 125 C and 1.62 and 1.8 V); this case is listed
+in ``signoff/pending``. The other corner blocks of this note were not run
+again with the parked comparator.

@@ -42,30 +42,42 @@ change of the half period in percent, 1.62 V / 1.98 V:
      - first drawn core
      - switch drivers held at 1.8 V
      - switch supply, old comparator
+     - parked comparator, codes 4 and 18
    * - half period
      - +1.804 / -1.900
      - +1.072 / -1.568
      - +1.064 / -1.568
+     - +0.108 / -0.076
    * - loop t_d
      - +1.138 / -1.541
      - +1.129 / -1.542
      - +1.127 / -1.541
+     - +0.161 / -0.091
    * - ramp current
      - +0.627 / -0.387
      - -0.143 / -0.063
      - -0.167 / -0.067
+     - -0.370 / +0.017
    * - ramp start
      - +0.044 / +0.051
      - +0.086 / +0.063
      - +0.104 / +0.065
+     - +0.308 / +0.023
    * - threshold at the crossing
      - -0.004 / -0.022
      - -0.001 / -0.025
      - -0.001 / -0.025
+     - +0.009 / -0.025
 
 The first two columns come from the script on main at 43476df (extracted
 comparator, OTA, resistor and capacitors, the rest schematic), the third from
-the core with the switch supply and the same comparator. The loop t_d was
+the core with the switch supply and the same comparator, and the last from
+the core with the parked comparator (extracted) at the codes that its slow
+trim chose, run on that trim bench's folder. There the loop t_d is 9.91, 9.11
+and 8.66 ns at 1.62, 1.8 and 1.98 V. The ramp current and the ramp start
+move against each other at 1.62 V (the slope between 0.1 and 0.4 V rises
+while the top of the ramp bends), and the half period moves +0.11% and
+-0.08%. The loop t_d was
 33.0, 27.4 and 19.6 ns at 1.62, 1.8 and 1.98 V, and explains everything that
 the switches do not. The model had read 42.4, 38.5 and 35.5 ns there: its
 ramp run measures from the crossing of V1's operating point, about 6 mV above
@@ -176,3 +188,14 @@ capacitor and took 3 us at slow. It dips to about 1.0 V on the way at slow
 and -40 C, which slows only the first cycles after enable. The switch supply
 draws about 3.2 uA (its half unit of bias, the tail's diode, the tail and the
 divider), and the supply bench read 87.8 uA at tt against 84.9 uA before.
+
+Result
+------
+
+The trim bench's supply row, the trimmed frequency at 1.62 and 1.98 V
+against 1.8 V at the same temperature, read -0.09%, -0.08% and -0.10% at tt,
+slow and fast (``signoff sim signoff/festrimclock.toml trim --corner
+tt,slow,fast``, extracted comparator, OTA, resistor and capacitors), against
++-0.3%. The loop t_d rule of the model (1 ns between the supply ends) is still
+missed at slow, where the bias block's current follows the supply; see the
+comparator note.

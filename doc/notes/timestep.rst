@@ -129,7 +129,17 @@ raised clock_ready at 1.84 us (3.10 us is usual there): the clock_ready
 flip-flop flipped while clock_raw sat high and no input moved. The same deck
 with a 0.5 ns maximum step, run to 2.2 us, did not do it. Its off current
 (108.6 nA) is taken after enable low and is not affected, and the bench
-judges no timing, so the step stays at 1 ns there.
+judges no timing, so the step stayed at 1 ns there.
+
+With the parked comparator the edges of clock_raw are sharper, and at fast
+the 1 ns step broke both gate-level runs: the supply bench never raised
+clock_ready by 5 us, and the gate-level wake-up lost clock_ready twice while
+enable was high, each time at a clock_raw edge. The wake-up deck rerun with a
+0.2 ns maximum step raised clock_ready at 3.21 us and kept it. Both
+gate-level decks (``benches/supply.sp`` and the wakeup_gates bench) now step
+at 0.5 ns; with it all three corners pass, and the two benches took 5.5
+minutes on 4 cores for tt, slow and fast. The wake-up bench with the d_cosim
+qualifier stays at 1 ns.
 
 Solver
 ------

@@ -6,13 +6,24 @@ Start-up sequence
 
 Enable raises core_on, which turns on the core and the qualifier's header.
 The supply detector sees the switched supply and raises power_good about
-500 ns later (``cells/power_switch.sch``: 360 kOhm into about 3 pF of gate).
+0.87 us later at slow and -40 C (``cells/power_switch.sch``: about 790 kOhm
+into about 3 pF of gate).
 Until then the power switch holds latch_clear high. latch_clear clears the
 SR latch (q low, qb high) and, through the ramp's park devices, holds both
 ramps at ground. The qualifier is held in clear by the same power_good.
 When power_good rises, ramp A starts from ground and ramp B stays reset, so
 every wake-up starts in the same state and the first clock_raw edge comes
 about half a period later, well clear of the qualifier's own release.
+
+The delay was 360 kOhm and about 0.42 us at slow until the comparators were
+parked by the latch. A parked comparator's bias lines settle from power-down
+in about 0.7 us at slow, and with the old delay both comparators fired while
+they settled: in the wake-up bench at slow clock_raw rose as power_good
+released the latch and fell 161 ns later, when comparator B, just woken,
+fired on its unsettled sink line, 15 short clock_raw phases while counting
+over the bench's runs. With 790 kOhm there are none, and enable to
+clock_ready is 4.03 us at slow against 3.46 us before (wakeup bench,
+schematic).
 
 The bias is within 10% of its final current 0.3 us after core_on at every
 corner, and within 5% after 0.33, 0.56 and 0.71 us at slow, tt and fast
