@@ -25,6 +25,11 @@ SOURCES = {
     "setup_slack_fast": "routed gates",
     "hold_slack_fast": "routed gates",
     "bias_startup": "schematic",
+    "switch_supply_phase_margin": "schematic",
+    "switch_level_supply": "schematic",
+    "switch_supply_settling": "schematic",
+    "loop_delay_supply": "model's block runs of the extracted core",
+    "loop_delay_curvature": "model's block runs of the extracted core",
 }
 
 

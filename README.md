@@ -8,12 +8,15 @@ process, delivered as a hard macro at transistor level. A two-temperature trim
 temperature coefficient of the res_high_po trim array is cancelled by an
 nfet_01v8 in weak inversion with a res_high_po shunt across it, at the
 grounded end of the array; the gate tap sets how much of the current it takes
-when hot. A wake-up qualifier holds the output low until the oscillator has
-settled, then ungates it on a clean edge.
+when hot. The array's switch drivers run from a 1.45 V level regulated from
+vref, so the supply does not enter the array. Each comparator is parked by
+the latch while its own ramp is held. A wake-up qualifier holds the output
+low until the oscillator has settled, then ungates it on a clean edge.
 
 The leaf cells are xschem schematics. Some were first written as SPICE
 netlists and converted by `tools/spice_to_xschem.py`; the schematics are the
-source now. The OTA, the composite resistor, the two ramp capacitors and the
+source now, except for the composite resistor, the tap string and the
+comparator, which are typed out by the scripts beside them. The OTA, the composite resistor, the two ramp capacitors and the
 comparator are drawn by Magic Tcl scripts in `layout/`, pass DRC and LVS in
 their own configurations, and are simulated extracted in the whole circuit.
 Rows not yet met, and parts not yet built, are listed in `signoff/pending`.
@@ -31,8 +34,12 @@ Block diagram
                        v               |           +--------------------+
         +--------------------------------+            |          |
         | composite_resistor f[6:0]      |        ramp_a      ramp_b
-        | trim array + nfet and shunt    |     (ramp_capacitor, 2 x 1.66 pF)
+        | trim array + nfet and shunt    |     (ramp_capacitor, 2 x 1.78 pF)
         +--------------------------------+            |          |
+              ^ vswitch (1.45 V)
+        +---------------+
+        | switch_supply |  from vref
+        +---------------+
                                                 +-----------+ +-----------+
         +------+  bias currents                 |comparator | |comparator |
         | bias |------------------------------> |  (v1)     | |  (v1)     |
@@ -49,7 +56,7 @@ Block diagram
 
 | file | contents |
 |---|---|
-| `cells/*.sch` | leaf blocks as xschem schematics; `composite_resistor` and `tap_string` are typed out by the script beside them, through `cells/sheet.py` |
+| `cells/*.sch` | leaf blocks as xschem schematics; `composite_resistor`, `tap_string` and `comparator` are typed out by the script beside them, through `cells/sheet.py` |
 | `build/cells/*.spice` | leaf netlists, made by xschem from the schematics (`make cells`) |
 | `layout/*.tcl` | one Magic script for each drawn block (`make layout` writes `build/layout/*.gds`) |
 | `tools/spice_to_xschem.py` | the converter from a leaf netlist in the project's SPICE style to a schematic |
@@ -193,10 +200,11 @@ codes, and its error against the transistors; the model's parameters and
 its period table are left in the run folder that it names.
 
 The whole sign-off is `make signoff` (or `signoff run signoff/festrimclock.toml`),
-and `.ci/run` runs every configuration in `signoff/` after the tests. Two
+and `.ci/run` runs every configuration in `signoff/` after the tests. Three
 sweeps stay outside CI, and their results are kept in the design notes:
 
 ```sh
 make crossings       # each block's shortest bench at the range crossings, then without ng_nomodcheck
+make comparator-corners  # the comparator at tt, slow, fast, sf and fs over temperature and supply
 make trim-mismatch   # the trim at tt for five fixed mismatch seeds
 ```
