@@ -17,7 +17,7 @@ rcore_off 0 core_off 1k
 * for the ramp cell and the composite resistor, which are not drawn here.
 xota v1 feedback follower_gate ibias core_on core_off vdd 0 ota
 xfollower mirror_gate follower_gate r_top 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmirror mirror_gate mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmirror mirror_gate mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xresistor r_top 0 0 sky130_fd_pr__res_high_po w=1.41 l=1100
 cr_top r_top 0 0.3p
 

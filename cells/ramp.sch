@@ -22,12 +22,12 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=r_top}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {lvt keeps the OTA output below vdd - 0.3 V at the slow corner} -20 50 0 0 0.2 0.2 {}
 T {MIRROR REFERENCE} 0 170 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=mirror_ref W=12 L=6 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=mirror_ref W=24 L=12 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l5 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} -20 300 0 0 {name=l6 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 20 270 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 300 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {72 um2 for about 0.8% current match, lvt for headroom at 1.62 V} -20 350 0 0 0.2 0.2 {}
+T {288 um2: the copies' mismatch leaves about 0.6% of period sigma; W/L 2 as before, so Vsg and headroom at 1.62 V are unchanged; lvt for that headroom} -20 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 300 0 0 {name=cascode_ref W=12 L=1 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 460 330 0 1 {name=l9 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 420 300 0 0 {name=l10 sig_type=std_logic lab=cascode_gate}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 880 270 0 1 {name=l14 sig_type=std_logic lab=cascode_gate}
 C {lab_pin.sym} 860 300 0 0 {name=l15 sig_type=std_logic lab=vss}
 T {100 kOhm, 0.2 V of cascode bias at 2 uA} 860 350 0 0 0.2 0.2 {}
 T {COPY INTO RAMP A} 0 470 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=mirror_a W=12 L=6 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=mirror_a W=24 L=12 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l16 sig_type=std_logic lab=a_mid}
 C {lab_pin.sym} -20 600 0 0 {name=l17 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 20 570 0 1 {name=l18 sig_type=std_logic lab=vdd}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 460 570 0 1 {name=l22 sig_type=std_logic lab=a_mid}
 C {lab_pin.sym} 460 600 0 1 {name=l23 sig_type=std_logic lab=vdd}
 T {holds the copy drain while the ramp runs 0 to 0.5 V} 420 650 0 0 0.2 0.2 {}
 T {COPY INTO RAMP B} 0 770 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=mirror_b W=12 L=6 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=mirror_b W=24 L=12 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l24 sig_type=std_logic lab=b_mid}
 C {lab_pin.sym} -20 900 0 0 {name=l25 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 20 870 0 1 {name=l26 sig_type=std_logic lab=vdd}

@@ -144,15 +144,19 @@ def loop_deck(header, netlist, temp, code):
 
 
 def ramp_deck(header, netlist, temp, vdd, code, stop):
-    """Half a cycle on the loop: ramp A rises from ground, its comparator sets the latch, ramp B starts.
+    """Two whole cycles on the loop, read on the second: ramp A's crossing to the latch, then ramp B.
 
-    Comparator B drives no latch input, so the run ends with ramp B past V1.
+    The first cycle starts from the operating point, and the ramp mirror's
+    gate, with 288 um2 on each of its three devices, has not yet taken up the steady swing of a
+    running loop: ramp B's first run at fast came out 0.5% short and the first
+    t_d 0.7 ns long (doc/notes/model.rst). From the second cycle on both stay
+    within 0.02%. The maximum step is the trim bench's 1 ns, so the model and
+    the transistor runs that judge it step alike.
     """
     lines = opening(f"festrimclock model ramp at {temp:g} C, {vdd:g} V, code {code}", header, netlist, temp, vdd)
     lines += [LOOP, "xramp follower_gate r_top ramp_a ramp_b q qb core_on latch_clear vdd 0 ramp",
               "xcompare_a ramp_a v1 set ibias_comp_a q core_on core_off vdd 0 comparator",
-              "xcompare_b ramp_b v1 reset_b ibias_comp_b qb core_on core_off vdd 0 comparator",
-              "vreset reset 0 0",
+              "xcompare_b ramp_b v1 reset ibias_comp_b qb core_on core_off vdd 0 comparator",
               "xlatch set reset latch_clear q qb vdd 0 sr_latch",
               "vgate_open gate_open 0 {vdd}",
               "xdriver q gate_open clock_out vdd 0 clock_driver",
@@ -164,10 +168,10 @@ def ramp_deck(header, netlist, temp, vdd, code, stop):
     lines += code_sources() + [".control"]
     lines += pins("f", BITS, code, vdd) + pins("t", 5, REFERENCE_TAP, vdd)
     lines += ["op", 'set level = "$&v(v1)"'] + record([("level", "v(v1)")]) + ["destroy all"]
-    lines += ["save v(ramp_a) v(ramp_b) v(q)", f"tran 0.2n {stop:.6g} 0 0.5n",
-              f"meas tran toggle when v(q)={vdd / 2:g} rise=1",
-              "meas tran pass_a when v(ramp_a)=$level rise=1",
-              "meas tran pass_b when v(ramp_b)=$level rise=1"]
+    lines += ["save v(ramp_a) v(ramp_b) v(q)", f"tran 0.2n {stop:.6g} 0 1n",
+              f"meas tran toggle when v(q)={vdd / 2:g} rise=2",
+              "meas tran pass_a when v(ramp_a)=$level rise=2",
+              "meas tran pass_b when v(ramp_b)=$level rise=2"]
     lines += record([("delay", "toggle - pass_a"), ("ramp", "pass_b - toggle")]) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -304,8 +308,8 @@ class Blocks:
         temp, supply, code = job
         supply_index = SUPPLIES.index(supply)
         copy = value(loop, f"mirror_{supply_index}_{code}_copy")
-        # Long enough for two ramps with 2.5 pF, well above every corner's.
-        stop = 2.0 * (2.5e-12 * 0.5 / copy + 60e-9)
+        # Long enough for four ramps with 2.5 pF, well above every corner's.
+        stop = 4.0 * (2.5e-12 * 0.5 / copy + 60e-9)
         deck = ramp_deck(self.header, self.netlist, temp, supply, code, stop)
         values = simulate_deck(deck, f"ramp_{temp:g}C_{supply:g}V_code{code}", self.folder)
         if value(values, "delay") <= 0 or value(values, "ramp") <= 0:

@@ -87,17 +87,32 @@ layouts and the other blocks their schematics. vref is driven through
        ramp A held at V1/2. The copy falls linearly by about 0.1% over the
        ramp, so its value at V1/2 gives the charge time.
    * - C, t_d,ref, tau_ref
-     - half a cycle at code 64, tap 20: the loop with the ramp cell, ramp
-       capacitors, both comparators, latch and clock driver. Ramp A rises from
-       ground, its comparator sets the latch, and ramp B starts at the toggle.
-       t_d is ramp A passing V1 to the toggle (q at vdd/2). tau is the toggle
-       to ramp B passing V1, and C = I_ramp tau / V1 with the loop's copy at
-       code 64, so C holds the comparator's charge and the charge that the
-       reset switch leaves at the release.
+     - two whole cycles at code 64, tap 20: the loop with the ramp cell, ramp
+       capacitors, both comparators on the latch, and the clock driver, read
+       on the second cycle. t_d is ramp A's second crossing of V1 to the
+       latch's second toggle (q at vdd/2). tau is that toggle to ramp B
+       passing V1, and C = I_ramp tau / V1 with the loop's copy at code 64,
+       so C holds the comparator's charge and the charge that the reset
+       switch leaves at the release.
    * - alpha
-     - the half cycle at codes 0 and 127, 27 C and 1.8 V
+     - the same two cycles at codes 0 and 127, 27 C and 1.8 V
    * - start_ns
      - 1200 ns from the wake-up budget, not measured by this bench
+
+The ramp runs read the second cycle since the ramp mirror grew to W 24,
+L 12 (``doc/notes/untrimmed_spread.rst``). Its gate then takes more than one
+cycle to reach the steady swing of a running loop, and a run that read the
+first cycle (ramp B's first run after the first toggle) came out 0.5% short
+against the steady cycles at fast, 27 C, 1.8 V and code 64: 368.2 ns against
+370.2 ns from the second cycle on, while the old mirror gave 370.2 ns on
+every cycle. The first cycle's t_d was also 0.7 ns long with either mirror
+(13.9 against 13.2 ns). These figures come from the model's ramp deck at fast
+rerun for five cycles with comparator B on the latch, outside the project.
+With the first cycle the model read +0.69% against the transistors at fast
+(code 126, tap 13) and failed model_agreement; with the second it reads
++0.18% at code 124, and the spread of the error over the codes fell from
+0.65% to 0.23% at fast. The runs step at the trim bench's 1 ns, as the
+transistor runs that judge the model do.
 
 The bench also prints the unit switch alone (kit device W 4, L 0.15, gate at
 1.8 V, source at 0.4 V) and the unit as bit 3's step plus that switch. Neither
