@@ -122,12 +122,15 @@ def switch_deck(header, netlist, temp):
 
 
 def loop_deck(header, netlist, temp, code):
-    """The loop at DC over every tap at one code, then the mirror at three supplies, ramp A held at V1/2."""
+    """The loop at DC over every tap at one code, then the mirror at three supplies, ramp A held at V1/2.
+
+    The comparators are left out: their gates on V1 and the ramps draw no
+    current at DC, and with them each operating point took 2.6 times as long
+    for the same values (within 2e-10 of each other at tt, 27 C, code 64).
+    """
     lines = opening(f"festrimclock model loop at {temp:g} C, code {code}", header, netlist, temp, 1.8)
     lines += [LOOP, "vq q 0 0", "vqb qb 0 {vdd}", f"vramp ramp_a 0 {{vref*{V1_UNITS}/{2 * STRING_UNITS}}}",
-              "xramp follower_gate r_top ramp_a ramp_b q qb core_on core_off vdd 0 ramp",
-              "xcompare_a ramp_a v1 set ibias_comp_a q core_on core_off vdd 0 comparator",
-              "xcompare_b ramp_b v1 reset ibias_comp_b qb core_on core_off vdd 0 comparator"]
+              "xramp follower_gate r_top ramp_a ramp_b q qb core_on core_off vdd 0 ramp"]
     lines += code_sources() + [".control"]
     measured = [("top", "v(r_top)"), ("bottom", "v(xresistor.bit0)"), ("current", "i(vsense)"), ("copy", "i(vramp)")]
     for tap in trim.TAP_CODES:

@@ -78,7 +78,10 @@ layouts and the other blocks their schematics. vref is driven through
      - the same deck with the gate at ground, code 127
    * - I_dev(tap), eta(tap)
      - the loop at DC (tap string, bias, OTA, composite resistor, follower and
-       mirror, both comparators on V1), all 32 taps at codes 0, 64 and 127.
+       mirror), all 32 taps at codes 0, 64 and 127. The comparators, whose
+       gates draw no current at DC, were on V1 until their parked form made
+       each operating point 2.6 times as slow; without them the values agree
+       within 2e-10 (tt, 27 C, code 64).
        The device carries the loop current less V_b / R_shunt. Each tap's
        line through its three points is weighted by the device's share of the
        loop current.

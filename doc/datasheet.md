@@ -200,8 +200,8 @@ qualifier alone is placed and routed by the stock OpenROAD flow in a
 |---|---|---|---|
 | OTA | 193.56 | 58.67 | 11356 |
 | composite resistor | 190.26 | 142.40 | 27093 |
-| ramp capacitors | 131.36 | 28.80 | 3783 |
-| comparator | 179.38 | 80.95 | 14521 |
+| ramp capacitors | 131.66 | 29.40 | 3871 |
+| comparator | 217.45 | 62.14 | 13512 |
 
 | OTA | composite resistor |
 |---|---|
