@@ -128,9 +128,12 @@ Limits of the estimate
 
   The bench prints this case as ``cycle_jitter_pct``, the row's figure,
   because no transient has shown that the comparator averages its input
-  over its delay. It meets 0.1% at every corner with the drawn blocks
-  extracted, as CI runs it, while the all-schematic fast corner would miss
-  (0.123%). A transient of the oscillator with seeded noise sources sized
+  over its delay. It met 0.1% at every corner with the drawn blocks
+  extracted, while the all-schematic fast corner would miss (0.123%). With
+  the parked comparator drawn again, the switch supply and the ramp mirror
+  at W 24, L 12, the stretch row reads 0.1005%, 0.0873% and 0.1175% at tt,
+  slow and fast (``.ci/run`` on a clean clone of commit d55a8b8) and misses
+  at tt and fast; its parts were not split again for that circuit. A transient of the oscillator with seeded noise sources sized
   from these spectra would settle which model holds.
 - The parts are added as if independent. The loop cancels slow V1 noise
   between the threshold and the ramp current, which is not credited, and the

@@ -139,7 +139,8 @@ The block runs go six at a time. Each loop deck holds one frequency code (32
 taps and the mirror at three supplies), so that the nine of a corner run
 side by side, and the model's table is written by four vvp runs at once. At
 tt with nothing else running (``signoff sim signoff/festrimclock.toml model
---corner tt``, schematic with the drawn blocks extracted) the bench took 66 s:
+--corner tt``, schematic with the drawn blocks extracted), before the ramp
+runs read two cycles and the loop runs dropped the comparators, the bench took 66 s:
 44 s of block runs, 3 s of table and 19 s of whole-circuit check. As a
 planted fault's bench it runs with little else beside it, two corners at a
 time.
@@ -147,9 +148,9 @@ time.
 Results
 -------
 
-Parameters at 27 C and 1.8 V and the printed figures, from
-``signoff sim signoff/festrimclock.toml model --corner CORNER`` (drawn blocks
-extracted, the rest schematic):
+Parameters at 27 C and 1.8 V and the printed figures, from the model bench
+in ``.ci/run`` on a clean clone of commit d55a8b8 (drawn blocks extracted,
+the rest schematic):
 
 .. list-table::
    :header-rows: 1
@@ -159,98 +160,106 @@ extracted, the rest schematic):
      - slow
      - fast
    * - R_0 (code 0), kOhm
-     - 27.43
-     - 31.04
-     - 23.59
+     - 27.53
+     - 31.46
+     - 23.54
    * - sum of dR_k, kOhm
-     - 157.06
-     - 177.28
-     - 135.01
+     - 156.70
+     - 176.48
+     - 134.88
    * - dR_0, Ohm
-     - 1242.4
-     - 1402.9
-     - 1067.6
+     - 1244.3
+     - 1404.0
+     - 1069.7
    * - R_shunt, kOhm
      - 181.3
      - 204.8
      - 155.8
    * - I_dev at tap 20, nA (-40, 27, 125 C)
-     - 52.4, 146.2, 331.3
-     - 30.9, 97.2, 245.4
-     - 85.5, 212.8, 436.8
+     - 52.4, 146.2, 331.1
+     - 30.9, 97.2, 245.1
+     - 85.5, 212.8, 436.5
    * - eta at tap 20, 1/V (-40, 27, 125 C)
-     - 0.129, 0.099, 0.092
-     - 0.139, 0.102, 0.067
-     - 0.120, 0.097, 0.121
+     - 0.129, 0.099, 0.078
+     - 0.139, 0.102, 0.048
+     - 0.120, 0.097, 0.110
    * - V1, V
      - 0.49279
      - 0.49335
      - 0.49188
    * - g, I_0
-     - 0.99814, 7.19 nA
-     - 0.99831, 5.78 nA
-     - 0.99799, 9.22 nA
+     - 0.99855, 5.48 nA
+     - 0.99867, 4.42 nA
+     - 0.99842, 7.02 nA
    * - C, pF (-40, 27, 125 C)
-     - 1.854, 1.864, 1.879
-     - 2.075, 2.084, 2.098
-     - 1.647, 1.660, 1.683
+     - 1.836, 1.825, 1.808
+     - 2.073, 2.063, 2.046
+     - 1.614, 1.602, 1.589
    * - t_d,ref at 27 C and 1.62, 1.8, 1.98 V, ns
-     - 36.0, 33.5, 31.8
-     - 42.4, 38.5, 35.5
-     - 30.6, 28.9, 28.0
+     - 15.26, 14.87, 14.61
+     - 17.35, 16.74, 16.35
+     - 13.56, 13.20, 12.95
    * - alpha
-     - 0.116
-     - 0.115
      - 0.132
+     - 0.122
+     - 0.177
    * - unit switch against R_lsb
-     - 2.70%
-     - 2.72%
-     - 2.73%
+     - 2.64%
+     - 2.78%
+     - 2.60%
    * - trimmed codes (frequency, tap)
-     - 47, 21
-     - 1, 23
-     - 119, 21
+     - 52, 16
+     - 4, 18
+     - 124, 13
    * - model at the trimmed codes, MHz
-     - 0.99881
-     - 0.99877
-     - 1.00100
+     - 1.00183
+     - 0.99867
+     - 1.00028
    * - transistors there, MHz
-     - 1.00002
-     - 1.00096
-     - 1.00083
+     - 1.00116
+     - 0.99889
+     - 0.99852
    * - error_pct (limit +-0.5%)
-     - -0.121%
-     - -0.219%
-     - +0.017%
+     - +0.067%
+     - -0.022%
+     - +0.176%
    * - code 0, code 127 against transistors
-     - -0.276%, +0.027%
-     - -0.222%, +0.076%
-     - -0.266%, +0.028%
+     - -0.044%, +0.199%
+     - -0.025%, +0.281%
+     - -0.038%, +0.194%
    * - trim_range_pct (limit 25% or more)
-     - 25.79%
-     - 25.91%
-     - 25.64%
+     - 26.56%
+     - 26.55%
+     - 26.52%
    * - trim_step_max_pct (limit 0.6%)
-     - 0.552%
-     - 0.556%
-     - 0.548%
+     - 0.576%
+     - 0.577%
+     - 0.575%
    * - trim_step_min_pct (limit 0 or more)
-     - 0.308%
-     - 0.301%
-     - 0.314%
+     - 0.236%
+     - 0.197%
+     - 0.263%
    * - model drift, worst (no row)
-     - +1.40%
-     - +2.51%
-     - -0.77%
-   * - bench time, two ngspice runs at a time
-     - 3.2 min
-     - 3.3 min
-     - 3.1 min
+     - +0.57%
+     - +0.83%
+     - -0.56%
+   * - t_d at -40 C and 1.62, 1.98 V, ns
+     - 14.77, 13.92
+     - 16.92, 15.60
+     - 13.25, 12.42
+   * - delay_supply_ns, delay_curvature_ns
+     - -0.847, +0.201
+     - -1.316, +0.210
+     - -0.823, +0.129
 
-The range is smaller than the composite resistor's own 27.4% (its
+In that run the bench took 4.3 to 4.5 minutes at each corner, beside the
+other benches of the whole run.
+
+The range is smaller than the composite resistor's own 27.3% to 27.5% (its
 configuration, same layout), because t_d and the fixed part of the period do
-not scale with the code. The largest step is code 0 to 1 and the smallest the
-63 to 64 carry at every corner.
+not scale with the code. On the first drawn core the largest step was code 0
+to 1 and the smallest the 63 to 64 carry at every corner; which steps they
+are was not read again on the present circuit.
 
 The planted fault ``tests/faults/trim_segment_short.patch`` builds bit 6 from
 seven units. On a patched copy at tt (``make cells layout``, then the same
@@ -287,13 +296,17 @@ block runs:
 Where the model misses
 ----------------------
 
-- Code 0 reads 0.22% to 0.28% slow at every corner. The half-cycle run has no
-  earlier reset kick on V1, and at code 0 (tt) it reads t_d 31.95 ns against
-  31.34 ns in the running oscillator, while at code 127 the two agree (34.40
-  and 34.47 ns), from the same scratch decks.
-- Supply at slow. At code 0, tap 22 the model moves -1.49% and +0.90% at
+- At code 127 the model reads 0.19% to 0.28% above the transistors at every
+  corner, and at code 0 within 0.05% (results above). With the first-cycle
+  runs of the older model, code 0 had read 0.22% to 0.28% below, because its t_d came from a cycle without an
+  earlier reset kick on V1 (31.95 ns at tt against 31.34 ns in the running
+  oscillator, scratch decks of that time); the second-cycle runs have that
+  kick.
+- Supply at slow, on the first drawn core (before the switch supply). At
+  code 0, tap 22 the model moved -1.49% and +0.90% at
   1.62 and 1.98 V (27 C) and +2.93% at -40 C and 1.98 V, against -1.39%,
-  +0.84% and +2.41% in three scratch runs of the trim bench's deck. The
+  +0.84% and +2.41% in three scratch runs of the trim bench's deck; it was
+  not compared again on the present circuit. The
   model's drift is printed as model_drift_pct, which no row judges, and the
   bench checks the model against transistors at 27 C and 1.8 V only.
 - The device line of each tap meets the loop runs within 0.02% of the loop

@@ -25,6 +25,13 @@ over the bench's runs. With 790 kOhm there are none, and enable to
 clock_ready is 4.03 us at slow against 3.46 us before (wakeup bench,
 schematic).
 
+The ramp mirror at W 24, L 12 (``doc/notes/untrimmed_spread.rst``) carries
+four times the gate area and comes down from its parked level more slowly,
+so the first clock_raw edge comes later. Enable to clock_ready is now 3.74,
+4.78 and 3.15 us at tt, slow and fast against at most 5 us, with the first
+period within 0.01% (``.ci/run`` on a clean clone of commit d55a8b8). The
+slow corner keeps 0.22 us of the limit.
+
 The bias is within 10% of its final current 0.3 us after core_on at every
 corner, and within 5% after 0.33, 0.56 and 0.71 us at slow, tt and fast
 (bias bench, schematic). Its slow tail does not disturb the count, because

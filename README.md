@@ -93,47 +93,51 @@ Results
 -------
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-dd13974 (every configuration in `signoff/`), which took 25.5 minutes on 8
-cores: 20.3 in the macro's rows, 2.7 in its planted faults, and 2.6 for the
+d55a8b8 (every configuration in `signoff/`), which took 29.95 minutes on 8
+cores: 25.6 in the macro's rows, 3.1 in its planted faults, and 1.3 for the
 build, the tests, the four drawn blocks' configurations (beside the
-qualifier's flow) and the rest of the macro's run. That is under the 30
-minutes that the run should stay under. Earlier runs took 33.5 minutes
-(commit 70bacc4) and 32.7 minutes (commit 38e77c5), when every trim point
-ran for 8 us; the trim and the model's check now read two cycles from 2 us
-in 5.5 us runs (`doc/notes/timestep.rst`), and the model's block runs go six
-at a time. In the macro's
+qualifier's flow) and the rest of the macro's run. The run should stay under
+30 minutes, and this one did so by 3 seconds; the run before it, on commit
+cec74c2, took 32.8 minutes, and the one on e5b7787 30.3 minutes. The
+commit after d55a8b8 gives the wake-up bench three runs at a time instead of
+two and starts the gate-level wake-up bench first among the project's own
+rows; it changes no circuit and no deck. In the macro's
 configuration the OTA, the composite resistor, the ramp capacitors and the
 comparators are simulated from their extracted layouts, with capacitance
-only, and the tap string, bias, ramp cell, latch, clock driver and power
-switch from their schematics with junction areas and estimated wire loads
-("extracted core" below). The model rows come from the real-number model,
-whose parameters are block runs of the extracted core at the same corner.
-Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high)
-and fast (ff, 1.98 V, 125 C, res and cap low). The trim is applied at 27 C
-and 1.8 V of each corner, and gave frequency and tap codes 47 and 21 at tt,
-1 and 23 at slow and 119 and 21 at fast on the transistors. The same trim on
-the model chose the same codes at slow and fast, and 49 and 22 at tt. The table is printed by `tools/results_table.py` from the run's
-`values.csv`, and `doc/datasheet.md` holds the same table with the plots.
+only, and the tap string, bias, switch supply, ramp cell, latch, clock driver
+and power switch from their schematics with junction areas and estimated
+wire loads ("extracted core" below). The model rows come from the
+real-number model, whose parameters are block runs of the extracted core at
+the same corner. signoff's own lines call the macro's rows "on the
+schematic" (for example "stretch row duty_cycle, met on the schematic" in
+the run's log), although the four drawn blocks are extracted in them. Corners are tt
+(1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high) and fast (ff,
+1.98 V, 125 C, res and cap low). The trim is applied at 27 C and 1.8 V of
+each corner, and gave frequency and tap codes 52 and 16 at tt, 4 and 18 at
+slow and 124 and 13 at fast on the transistors; the same trim on the model
+chose the same codes at every corner. The table is printed by
+`tools/results_table.py` from the run's `values.csv`, and `doc/datasheet.md`
+holds the same table with the plots.
 
 | row | limit | tt | slow | fast | status | source | bench |
 |---|---|---|---|---|---|---|---|
-| trimmed_frequency | ±0.5% | 0.00104 | 0.09754 | 0.08301 | met | extracted core | trim |
-| trimmed_frequency_typical | ±0.5% | 0.00104 |  |  | met | extracted core | trim |
-| drift | ±2% | 1.339 | 1.988 | -0.7679 | met | extracted core | trim |
-| untrimmed_sigma, 30 samples | at most 0.012 | 0.009399 |  |  | met | extracted core | oscillator |
-| trim_range | at least 25% | 25.8 | 25.92 | 25.63 | met | model | model |
-| trim_step | at most 0.6% | 0.5527 | 0.5561 | 0.548 | met | model | model |
-| trim_monotonic | at least 0% | 0.3085 | 0.3012 | 0.3137 | met | model | model |
-| model_agreement | ±0.5% | -0.103 | -0.2196 | -0.0023 | met | model against extracted core | model |
-| comparator_delay | at most 10 ns | 26.42 | 32.97 | 26.14 | missed | extracted core | comparator |
-| comparator_offset_sigma, 30 samples | at most 2 mV | 1.575 |  |  | met | extracted core | comparator |
-| ota_phase_margin | at least 60 deg | 85.14 | 91.88 | 76.68 | met | extracted core | ota |
-| bias_startup | at most 1 us | 0.2453 | 0.2735 | 0.2469 | met | schematic | bias |
-| wakeup_time | at most 5 us | 3.962 | 4.297 | 3.205 | met | extracted core | wakeup |
+| trimmed_frequency | ±0.5% | 0.1158 | -0.1108 | -0.1479 | met | extracted core | trim |
+| trimmed_frequency_typical | ±0.5% | 0.1158 |  |  | met | extracted core | trim |
+| drift | ±2% | 0.5665 | 0.7845 | -0.6654 | met | extracted core | trim |
+| untrimmed_sigma, 30 samples | at most 0.012 | 0.009177 |  |  | met | extracted core | oscillator |
+| trim_range | at least 25% | 26.56 | 26.55 | 26.52 | met | model | model |
+| trim_step | at most 0.6% | 0.576 | 0.5767 | 0.5746 | met | model | model |
+| trim_monotonic | at least 0% | 0.2362 | 0.1965 | 0.2626 | met | model | model |
+| model_agreement | ±0.5% | 0.0674 | -0.0217 | 0.1764 | met | model against extracted core | model |
+| comparator_delay | at most 10 ns | 8.608 | 9.864 | 8.236 | met | extracted core | comparator |
+| comparator_offset_sigma, 30 samples | at most 2 mV | 1.339 |  |  | met | extracted core | comparator |
+| ota_phase_margin | at least 60 deg | 85.27 | 92.02 | 76.81 | met | extracted core | ota |
+| bias_startup | at most 1 us | 0.2552 | 0.2833 | 0.2658 | met | schematic | bias |
+| wakeup_time | at most 5 us | 3.737 | 4.783 | 3.152 | met | extracted core | wakeup |
 | runt_pulses | at most 0 | 0 | 0 | 0 | met | extracted core | wakeup |
-| first_period | ±1% | 0.0024 | -0.0048 | 0.0011 | met | extracted core | wakeup |
-| active_current | at most 100 uA | 84.91 |  |  | met | extracted core | supply |
-| powerdown_current | at most 1000 nA |  |  | 108.6 | met | extracted core | supply |
+| first_period | ±1% | 0.0042 | -0.0034 | -0.0089 | met | extracted core | wakeup |
+| active_current | at most 100 uA | 96.18 |  |  | met | extracted core | supply |
+| powerdown_current | at most 1000 nA |  |  | 95.08 | met | extracted core | supply |
 | qualifier_bench | at most 0 | 0 |  |  | met | RTL and model | qualifier |
 | qualifier_reset | at most 0 | 0 |  |  | met | RTL | qualifier |
 | flow_violations | at most 0 | 0 |  |  | met | routed gates | flow |
@@ -141,28 +145,34 @@ the model chose the same codes at slow and fast, and 49 and 22 at tt. The table 
 | hold_slack_slow | at least 0 ns | 0.3304 |  |  | met | routed gates | flow |
 | setup_slack_fast | at least 0 ns | 123.9 |  |  | met | routed gates | flow |
 | hold_slack_fast | at least 0 ns | 0.1138 |  |  | met | routed gates | flow |
-| duty_cycle (stretch) | 48 to 52% | 50.01 | 49.99 | 50 | met | extracted core | oscillator |
-| cycle_jitter (stretch) | at most 0.1% | 0.07168 | 0.05856 | 0.09336 | met | extracted core | jitter |
-| dead_state_recovery | at least 3 | 5 | 4 | 6 | met | extracted core | deadlock |
-| wakeup_repeat | at most 50 ns | 6.09 | 2.38 | 1.04 | met | extracted core | wakeup |
+| duty_cycle (stretch) | 48 to 52% | 49.97 | 49.94 | 49.96 | met | extracted core | oscillator |
+| cycle_jitter (stretch) | at most 0.1% | 0.1005 | 0.08728 | 0.1175 | missed | extracted core | jitter |
 | gate_level_early_ready | at most 0 | 0 | 0 | 0 | met | extracted core | wakeup_gates |
 | gate_level_runt_pulses | at most 0 | 0 | 0 | 0 | met | extracted core | wakeup_gates |
 | gate_level_ready_drops | at most 0 | 0 | 0 | 0 | met | extracted core | wakeup_gates |
-| threshold_at_crossing | at most 1 mV | 0.8972 | 0.726 | 1.051 | missed | extracted core | threshold |
-| v1_settling | at most 0.2% | 0.2418 | 0.5527 | 0.0714 | missed | extracted core | threshold |
+| threshold_at_crossing | at most 1 mV | 0.5884 | 0.5035 | 0.6305 | met | extracted core | threshold |
+| v1_settling | at most 0.2% | 0.2015 | 0.4628 | 0.0412 | missed | extracted core | threshold |
+| dead_state_recovery | at least 3 | 4 | 4 | 6 | met | extracted core | deadlock |
+| wakeup_repeat | at most 50 ns | 1.25 | 3.4 | 0.1 | met | extracted core | wakeup |
+| supply_sensitivity | ±0.3% | -0.07858 | -0.08183 | -0.09543 | met | extracted core | trim |
+| loop_delay_supply | ±1 ns | -0.847 | -1.316 | -0.823 | missed | model's block runs of the extracted core | model |
+| loop_delay_curvature | ±0.5 ns | 0.2008 | 0.2095 | 0.1288 | met | model's block runs of the extracted core | model |
+| switch_supply_phase_margin | at least 60 deg | 67.1 | 74.04 | 63.66 | met | schematic | switch_supply |
+| switch_level_supply | at most 5 mV | 0.982 | 0.6385 | 3.271 | met | schematic | switch_supply |
+| switch_supply_settling | at most 2 us | 1.184 | 1.615 | 0.9485 | met | schematic | switch_supply |
 
 The drawn blocks in their own configurations, on the extracted layout
 alone:
 
 | block | row | limit | tt | slow | fast | area |
 |---|---|---|---|---|---|---|
-| OTA | phase margin (`ota_alone`) | 60 deg | 81.9 deg | 92.6 deg | 72.2 deg | 11356 um2 |
-| composite resistor | range over 128 codes | 25% | 27.42% | 27.15% | 27.49% | 27093 um2 |
-| composite resistor | largest step | 0.6% | 0.596% | 0.590% | 0.595% | |
-| composite resistor | smallest step | 0 | 0.293% | 0.111% | 0.344% | |
-| ramp capacitors | ramp B against ramp A | 0.5% | +0.033% | +0.029% | +0.037% | 3783 um2 |
-| comparator | delay (`comparator_alone`) | 10 ns | 25.7 ns | 28.0 ns | 28.1 ns | 14521 um2 |
-| comparator | offset sigma, 30 samples | 2 mV | 1.88 mV | | | |
+| OTA | phase margin (`ota_alone`) | 60 deg | 82.0 deg | 92.8 deg | 72.3 deg | 11356 um2 |
+| composite resistor | range over 128 codes | 25% | 27.41% | 27.47% | 27.30% | 27093 um2 |
+| composite resistor | largest step | 0.6% | 0.597% | 0.600% | 0.592% | |
+| composite resistor | smallest step | 0 | 0.184% | 0.149% | 0.191% | |
+| ramp capacitors | ramp B against ramp A | 0.5% | +0.031% | +0.027% | +0.035% | 3871 um2 |
+| comparator | delay (`comparator_alone`) | 10 ns | 7.85 ns | 7.54 ns | 9.07 ns | 13512 um2 |
+| comparator | offset sigma, 30 samples | 2 mV | 1.71 mV | | | |
 
 | OTA | ![OTA](doc/plots/layout_ota.png) |
 |---|---|
@@ -170,10 +180,13 @@ alone:
 | ramp capacitors | ![ramp capacitors](doc/plots/layout_ramp_capacitor.png) |
 | comparator | ![comparator](doc/plots/layout_comparator.png) |
 
-The comparator delay misses its limit by a factor of about three, and the
-wiring of the drawn pair adds about 9 ns to the schematic's 16 ns. The
-threshold change at the crossing misses at fast and V1's settling at slow.
-`signoff/pending` lists these with their reasons, and the design notes in
+The comparator meets its delay at every corner, in the macro's comparator
+bench (8.61, 9.86 and 8.24 ns) and in its own configuration (7.85, 7.54 and
+9.07 ns), and the threshold change at the crossing is now met. Two rows stay
+open, with their figures and reasons in `signoff/pending`: V1's settling
+1.5 us after enable (0.46% at slow, 0.20% at fast) and the loop t_d's change
+with supply at slow (-1.32 ns against 1 ns). The stretch row cycle_jitter
+misses at tt and fast (0.1005% and 0.1175% against 0.1%). The design notes in
 `doc/notes/` give the causes and the attempts.
 
 Tools

@@ -43,7 +43,11 @@ Operating conditions
 Operation
 ---------
 
-Enable high turns on the bias, the string, the OTA and the comparators.
+Enable high turns on the bias, the string, the OTA, the switch supply and
+the comparators. The switch supply holds the trim array's switch drivers at
+a 1.45 V level taken from vref, so the supply does not enter the array. While
+a ramp is held at ground, the latch parks that ramp's comparator in a
+low-current state, and wakes it as the ramp is released.
 The SR latch is held in reset until the switched supply is up, so that every
 wake-up starts from the same state. After the first rising edge of
 clock_raw the qualifier counts two cycles, raises clock_ready, and opens the
@@ -56,7 +60,7 @@ shorted, every bias node is parked and the latch is held in reset.
 ![wake-up at tt](plots/wakeup.png)
 
 The wake-up above is the first run of the wakeup bench at tt (codes set
-first, d_cosim qualifier), from `.ci/run` on a clean clone of commit dd13974.
+first, d_cosim qualifier), from `.ci/run` on a clean clone of commit d55a8b8.
 
 Trim
 ----
@@ -87,33 +91,35 @@ codes:
 
 | corner | transistor trim (frequency, tap) | trimmed frequency, transistors | model trim (frequency, tap) | model, and transistors, at the model's codes |
 |---|---|---|---|---|
-| tt | 47, 21 | 1.00001 MHz | 49, 22 | 0.99905 MHz, 1.00008 MHz |
-| slow | 1, 23 | 1.00098 MHz | 1, 23 | 0.99878 MHz, 1.00098 MHz |
-| fast | 119, 21 | 1.00083 MHz | 119, 21 | 1.00081 MHz, 1.00083 MHz |
+| tt | 52, 16 | 1.00116 MHz | 52, 16 | 1.00183 MHz, 1.00116 MHz |
+| slow | 4, 18 | 0.99889 MHz | 4, 18 | 0.99867 MHz, 0.99889 MHz |
+| fast | 124, 13 | 0.99852 MHz | 124, 13 | 1.00028 MHz, 0.99852 MHz |
 
-The model's trim chose the transistor trim's codes at slow and fast. At tt
-it chose frequency code 49 and tap 22 where the transistor trim chose 47
-and 21: its 125 C offset crosses the design offset between taps 21 and 22,
-and the transistors at the model's codes run at 1.00008 MHz, so both
-choices trim within 0.01%. At slow the trimmed code is 1, so the slow
-corner has about 0.7% of frequency range left at code 0 (1.0066 MHz at tap 23).
+The model's trim chose the transistor trim's codes at every corner, and it
+reads within 0.18% of the transistors there. The codes lie near the ends of
+the range at slow and fast: the range reaches 1.02193 MHz at code 0 at slow
+(2.3% beyond the trim) and 0.98842 MHz at code 127 at fast (1.0% beyond it),
+on the transistors at the trimmed taps.
 
 ![frequency against code](plots/code.png)
 
 ![frequency against temperature after trim](plots/drift.png)
 
-The drift is mostly a supply effect: from 1.62 to 1.98 V the frequency
-rises by about 2.3% at tt and 3.7% at slow at the trimmed codes, and the
-slow corner's worst point (+1.99% at -40 C and 1.98 V) is close to the
-limit. The plots come from the same run (`make plots` reads its folders).
+After trim the frequency stays within +0.57% and -0.17% at tt, +0.78% and
+-0.24% at slow and +0.60% and -0.67% at fast from -40 to 125 C and 1.62 to
+1.98 V. Between 1.62 or 1.98 V and 1.8 V at the same temperature the
+trimmed frequency moves by at most 0.08%, 0.08% and 0.10% at tt, slow and
+fast (row supply_sensitivity), since the array's switches run from
+the switch supply and the parked comparator's delay moves little with the
+supply. The plots come from the same run (`make plots` reads its folders).
 
 Results
 -------
 
-Every row of the specification, from `.ci/run` on a clean clone of commit dd13974. "extracted core" means that the
+Every row of the specification, from `.ci/run` on a clean clone of commit d55a8b8. "extracted core" means that the
 OTA, composite resistor, ramp capacitors and comparators are simulated from
-their extracted layouts (capacitance only) and the tap string, bias, ramp
-cell, latch, clock driver and power switch from their schematics with
+their extracted layouts (capacitance only) and the tap string, bias, switch
+supply, ramp cell, latch, clock driver and power switch from their schematics with
 junction areas and estimated wire loads. "model" is the real-number model
 with parameters from block runs of the extracted core at the same corner.
 Corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, res and cap high)
@@ -121,23 +127,23 @@ and fast (ff, 1.98 V, 125 C, res and cap low).
 
 | row | limit | tt | slow | fast | status | source | bench |
 |---|---|---|---|---|---|---|---|
-| trimmed_frequency | ±0.5% | 0.00104 | 0.09754 | 0.08301 | met | extracted core | trim |
-| trimmed_frequency_typical | ±0.5% | 0.00104 |  |  | met | extracted core | trim |
-| drift | ±2% | 1.339 | 1.988 | -0.7679 | met | extracted core | trim |
-| untrimmed_sigma, 30 samples | at most 0.012 | 0.009399 |  |  | met | extracted core | oscillator |
-| trim_range | at least 25% | 25.8 | 25.92 | 25.63 | met | model | model |
-| trim_step | at most 0.6% | 0.5527 | 0.5561 | 0.548 | met | model | model |
-| trim_monotonic | at least 0% | 0.3085 | 0.3012 | 0.3137 | met | model | model |
-| model_agreement | ±0.5% | -0.103 | -0.2196 | -0.0023 | met | model against extracted core | model |
-| comparator_delay | at most 10 ns | 26.42 | 32.97 | 26.14 | missed | extracted core | comparator |
-| comparator_offset_sigma, 30 samples | at most 2 mV | 1.575 |  |  | met | extracted core | comparator |
-| ota_phase_margin | at least 60 deg | 85.14 | 91.88 | 76.68 | met | extracted core | ota |
-| bias_startup | at most 1 us | 0.2453 | 0.2735 | 0.2469 | met | schematic | bias |
-| wakeup_time | at most 5 us | 3.962 | 4.297 | 3.205 | met | extracted core | wakeup |
+| trimmed_frequency | ±0.5% | 0.1158 | -0.1108 | -0.1479 | met | extracted core | trim |
+| trimmed_frequency_typical | ±0.5% | 0.1158 |  |  | met | extracted core | trim |
+| drift | ±2% | 0.5665 | 0.7845 | -0.6654 | met | extracted core | trim |
+| untrimmed_sigma, 30 samples | at most 0.012 | 0.009177 |  |  | met | extracted core | oscillator |
+| trim_range | at least 25% | 26.56 | 26.55 | 26.52 | met | model | model |
+| trim_step | at most 0.6% | 0.576 | 0.5767 | 0.5746 | met | model | model |
+| trim_monotonic | at least 0% | 0.2362 | 0.1965 | 0.2626 | met | model | model |
+| model_agreement | ±0.5% | 0.0674 | -0.0217 | 0.1764 | met | model against extracted core | model |
+| comparator_delay | at most 10 ns | 8.608 | 9.864 | 8.236 | met | extracted core | comparator |
+| comparator_offset_sigma, 30 samples | at most 2 mV | 1.339 |  |  | met | extracted core | comparator |
+| ota_phase_margin | at least 60 deg | 85.27 | 92.02 | 76.81 | met | extracted core | ota |
+| bias_startup | at most 1 us | 0.2552 | 0.2833 | 0.2658 | met | schematic | bias |
+| wakeup_time | at most 5 us | 3.737 | 4.783 | 3.152 | met | extracted core | wakeup |
 | runt_pulses | at most 0 | 0 | 0 | 0 | met | extracted core | wakeup |
-| first_period | ±1% | 0.0024 | -0.0048 | 0.0011 | met | extracted core | wakeup |
-| active_current | at most 100 uA | 84.91 |  |  | met | extracted core | supply |
-| powerdown_current | at most 1000 nA |  |  | 108.6 | met | extracted core | supply |
+| first_period | ±1% | 0.0042 | -0.0034 | -0.0089 | met | extracted core | wakeup |
+| active_current | at most 100 uA | 96.18 |  |  | met | extracted core | supply |
+| powerdown_current | at most 1000 nA |  |  | 95.08 | met | extracted core | supply |
 | qualifier_bench | at most 0 | 0 |  |  | met | RTL and model | qualifier |
 | qualifier_reset | at most 0 | 0 |  |  | met | RTL | qualifier |
 | flow_violations | at most 0 | 0 |  |  | met | routed gates | flow |
@@ -145,23 +151,30 @@ and fast (ff, 1.98 V, 125 C, res and cap low).
 | hold_slack_slow | at least 0 ns | 0.3304 |  |  | met | routed gates | flow |
 | setup_slack_fast | at least 0 ns | 123.9 |  |  | met | routed gates | flow |
 | hold_slack_fast | at least 0 ns | 0.1138 |  |  | met | routed gates | flow |
-| duty_cycle (stretch) | 48 to 52% | 50.01 | 49.99 | 50 | met | extracted core | oscillator |
-| cycle_jitter (stretch) | at most 0.1% | 0.07168 | 0.05856 | 0.09336 | met | extracted core | jitter |
-| dead_state_recovery | at least 3 | 5 | 4 | 6 | met | extracted core | deadlock |
-| wakeup_repeat | at most 50 ns | 6.09 | 2.38 | 1.04 | met | extracted core | wakeup |
+| duty_cycle (stretch) | 48 to 52% | 49.97 | 49.94 | 49.96 | met | extracted core | oscillator |
+| cycle_jitter (stretch) | at most 0.1% | 0.1005 | 0.08728 | 0.1175 | missed | extracted core | jitter |
 | gate_level_early_ready | at most 0 | 0 | 0 | 0 | met | extracted core | wakeup_gates |
 | gate_level_runt_pulses | at most 0 | 0 | 0 | 0 | met | extracted core | wakeup_gates |
 | gate_level_ready_drops | at most 0 | 0 | 0 | 0 | met | extracted core | wakeup_gates |
-| threshold_at_crossing | at most 1 mV | 0.8972 | 0.726 | 1.051 | missed | extracted core | threshold |
-| v1_settling | at most 0.2% | 0.2418 | 0.5527 | 0.0714 | missed | extracted core | threshold |
+| threshold_at_crossing | at most 1 mV | 0.5884 | 0.5035 | 0.6305 | met | extracted core | threshold |
+| v1_settling | at most 0.2% | 0.2015 | 0.4628 | 0.0412 | missed | extracted core | threshold |
+| dead_state_recovery | at least 3 | 4 | 4 | 6 | met | extracted core | deadlock |
+| wakeup_repeat | at most 50 ns | 1.25 | 3.4 | 0.1 | met | extracted core | wakeup |
+| supply_sensitivity | ±0.3% | -0.07858 | -0.08183 | -0.09543 | met | extracted core | trim |
+| loop_delay_supply | ±1 ns | -0.847 | -1.316 | -0.823 | missed | model's block runs of the extracted core | model |
+| loop_delay_curvature | ±0.5 ns | 0.2008 | 0.2095 | 0.1288 | met | model's block runs of the extracted core | model |
+| switch_supply_phase_margin | at least 60 deg | 67.1 | 74.04 | 63.66 | met | schematic | switch_supply |
+| switch_level_supply | at most 5 mV | 0.982 | 0.6385 | 3.271 | met | schematic | switch_supply |
+| switch_supply_settling | at most 2 us | 1.184 | 1.615 | 0.9485 | met | schematic | switch_supply |
 
-The comparator delay misses its limit by a factor of about three
-(`doc/notes/comparator.rst` gives the attempts), the threshold change at the
-crossing misses by 5% at fast, and V1 has not settled 1.5 us after enable at
-slow (`doc/notes/tap_string.rst`).
-`signoff/pending` lists them with their reasons. The cycle jitter is an
-estimate from .noise, because ngspice has no periodic noise analysis
-(`doc/notes/jitter.rst`).
+The comparator meets its delay at every corner (`doc/notes/comparator.rst`)
+and the threshold change at the crossing is met. V1 has not settled 1.5 us
+after enable at slow and fast (`doc/notes/tap_string.rst`,
+`doc/notes/untrimmed_spread.rst`), and the loop t_d moves by 1.32 ns between
+1.62 and 1.98 V at slow, against 1 ns (`doc/notes/comparator.rst`).
+`signoff/pending` lists them with their reasons. The cycle jitter, a stretch
+row, is an estimate from .noise, because ngspice has no periodic noise
+analysis, and misses 0.1% at tt and fast (`doc/notes/jitter.rst`).
 
 Output
 ------
