@@ -27,7 +27,7 @@ C {lab_pin.sym} 20 330 0 1 {name=l5 sig_type=std_logic lab=ref_mid}
 C {lab_pin.sym} -20 300 0 0 {name=l6 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 20 270 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 300 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {288 um2: the copies' mismatch leaves about 0.6% of period sigma; W/L 2 as before, so Vsg and headroom at 1.62 V are unchanged; lvt for that headroom} -20 350 0 0 0.2 0.2 {}
+T {288 um2: the mirror's mismatch leaves about 0.65% of frequency sigma; W/L 2 as before, so Vsg and headroom at 1.62 V are unchanged; lvt for that headroom} -20 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 300 0 0 {name=cascode_ref W=12 L=1 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd="'0.14 / W'" nrs="'0.14 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 460 330 0 1 {name=l9 sig_type=std_logic lab=mirror_gate}
 C {lab_pin.sym} 420 300 0 0 {name=l10 sig_type=std_logic lab=cascode_gate}

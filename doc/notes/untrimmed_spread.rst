@@ -119,7 +119,8 @@ The slower mirror gate also changed what the model's ramp runs read: a run
 of one cycle from the operating point caught the mirror before its steady
 swing and put the model 0.69% above the transistors at fast. The ramp runs
 now read the second cycle (``doc/notes/model.rst``). It also moved
-v1_settling, which stays pending, to 0.46% at slow and 0.20% at fast
+v1_settling, which stays pending, to 0.46% at slow and 0.20% at tt
 (threshold bench in ``signoff run signoff/festrimclock.toml`` on the working
-tree with the new mirror and the one-cycle model), since V1's mean one period
-after 1.5 us now includes a slower start of the ramps.
+tree with the new mirror and the one-cycle model). The likely cause is the
+slower start of the ramps inside the period after 1.5 us that the row
+averages; that was not split further.

@@ -184,7 +184,7 @@ The comparator meets its delay at every corner, in the macro's comparator
 bench (8.61, 9.86 and 8.24 ns) and in its own configuration (7.85, 7.54 and
 9.07 ns), and the threshold change at the crossing is now met. Two rows stay
 open, with their figures and reasons in `signoff/pending`: V1's settling
-1.5 us after enable (0.46% at slow, 0.20% at fast) and the loop t_d's change
+1.5 us after enable (0.46% at slow, 0.20% at tt) and the loop t_d's change
 with supply at slow (-1.32 ns against 1 ns). The stretch row cycle_jitter
 misses at tt and fast (0.1005% and 0.1175% against 0.1%). The design notes in
 `doc/notes/` give the causes and the attempts.

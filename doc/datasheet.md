@@ -169,7 +169,7 @@ and fast (ff, 1.98 V, 125 C, res and cap low).
 
 The comparator meets its delay at every corner (`doc/notes/comparator.rst`)
 and the threshold change at the crossing is met. V1 has not settled 1.5 us
-after enable at slow and fast (`doc/notes/tap_string.rst`,
+after enable at slow and tt (`doc/notes/tap_string.rst`,
 `doc/notes/untrimmed_spread.rst`), and the loop t_d moves by 1.32 ns between
 1.62 and 1.98 V at slow, against 1 ns (`doc/notes/comparator.rst`).
 `signoff/pending` lists them with their reasons. The cycle jitter, a stretch
