@@ -18,9 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from festrimclock import ngspice  # noqa: E402
-
-BLOCKS = ("tap_string", "bias", "switch_supply", "ota", "composite_resistor", "ramp",
-          "ramp_capacitor", "comparator", "sr_latch", "clock_driver", "power_switch")
+from festrimclock.wakeup import CELLS as BLOCKS  # noqa: E402  the core's leaf cells
 DEFAULT_GROUPS = ",".join(BLOCKS[:8]) + ",sr_latch+clock_driver+power_switch"
 
 
