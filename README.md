@@ -86,8 +86,8 @@ Ports
 | enable | input | active high |
 | f[6:0] | input | frequency code, static |
 | t[4:0] | input | gate tap code, static |
-| clock_out | output | gated clock, low until clock_ready |
-| clock_ready | output | high while clock_out runs |
+| clock_out | output | gated clock, low until clock_ready rises; after enable falls, at most one more whole pulse |
+| clock_ready | output | high once the clock has settled, low as soon as enable falls |
 
 Results
 -------
@@ -180,14 +180,18 @@ alone:
 | ramp capacitors | ![ramp capacitors](doc/plots/layout_ramp_capacitor.png) |
 | comparator | ![comparator](doc/plots/layout_comparator.png) |
 
-The comparator meets its delay at every corner, in the macro's comparator
-bench (8.61, 9.86 and 8.24 ns) and in its own configuration (7.85, 7.54 and
-9.07 ns), and the threshold change at the crossing is now met. Two rows stay
-open, with their figures and reasons in `signoff/pending`: V1's settling
-1.5 us after enable (0.46% at slow, 0.20% at tt) and the loop t_d's change
-with supply at slow (-1.32 ns against 1 ns). The stretch row cycle_jitter
-misses at tt and fast (0.1005% and 0.1175% against 0.1%). The design notes in
-`doc/notes/` give the causes and the attempts.
+The comparator meets its delay at the tt, slow and fast corners, in the
+macro's comparator bench (8.61, 9.86 and 8.24 ns) and in its own
+configuration (7.85, 7.54 and 9.07 ns). At ss it misses 10 ns in the macro's
+bench at 27 C and 1.62 V (10.12 ns) and at 125 C (10.61 and 10.22 ns at 1.62
+and 1.8 V; extracted comparator, `make comparator-corners`,
+`doc/notes/comparator.rst`), which `signoff/pending` lists. The threshold
+change at the crossing is met. Two rows stay open, with their figures and
+reasons in `signoff/pending`: V1's settling 1.5 us after enable (0.46% at
+slow, 0.20% at tt) and the loop t_d's change with supply at slow (-1.32 ns
+against 1 ns). The stretch row cycle_jitter misses at tt and fast (0.1005%
+and 0.1175% against 0.1%). The design notes in `doc/notes/` give the causes
+and the attempts.
 
 Tools
 -----

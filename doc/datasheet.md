@@ -23,8 +23,8 @@ Pins
 | enable | input | 0 V or vdd | active high |
 | f[6:0] | input | 0 V or vdd | frequency code, static |
 | t[4:0] | input | 0 V or vdd | gate tap code, static |
-| clock_out | output | 0 V to vdd | gated clock, low while clock_ready is low |
-| clock_ready | output | 0 V to vdd | high while clock_out runs |
+| clock_out | output | 0 V to vdd | gated clock, low until clock_ready rises; after enable falls, at most one more whole pulse |
+| clock_ready | output | 0 V to vdd | high once the clock has settled, low as soon as enable falls |
 
 The code pins must be static while enable is high. A change of f or t
 while running moves the frequency at once and can give one short phase.
@@ -167,14 +167,18 @@ and fast (ff, 1.98 V, 125 C, res and cap low).
 | switch_level_supply | at most 5 mV | 0.982 | 0.6385 | 3.271 | met | schematic | switch_supply |
 | switch_supply_settling | at most 2 us | 1.184 | 1.615 | 0.9485 | met | schematic | switch_supply |
 
-The comparator meets its delay at every corner (`doc/notes/comparator.rst`)
-and the threshold change at the crossing is met. V1 has not settled 1.5 us
-after enable at slow and tt (`doc/notes/tap_string.rst`,
-`doc/notes/untrimmed_spread.rst`), and the loop t_d moves by 1.32 ns between
-1.62 and 1.98 V at slow, against 1 ns (`doc/notes/comparator.rst`).
-`signoff/pending` lists them with their reasons. The cycle jitter, a stretch
-row, is an estimate from .noise, because ngspice has no periodic noise
-analysis, and misses 0.1% at tt and fast (`doc/notes/jitter.rst`).
+The comparator meets its delay at the tt, slow and fast corners (8.61, 9.86
+and 8.24 ns); at ss it misses 10 ns at 27 C and 1.62 V (10.12 ns) and at
+125 C (10.61 and 10.22 ns at 1.62 and 1.8 V), which `signoff/pending` lists
+(`make comparator-corners`, extracted comparator in the macro's bench,
+`doc/notes/comparator.rst`). The threshold change at the crossing is met. V1
+has not settled 1.5 us after enable at slow and tt
+(`doc/notes/tap_string.rst`, `doc/notes/untrimmed_spread.rst`), and the loop
+t_d moves by 1.32 ns between 1.62 and 1.98 V at slow, against 1 ns
+(`doc/notes/comparator.rst`). `signoff/pending` lists them with their
+reasons. The cycle jitter, a stretch row, is an estimate from .noise, because
+ngspice has no periodic noise analysis, and misses 0.1% at tt and fast
+(`doc/notes/jitter.rst`).
 
 Output
 ------
